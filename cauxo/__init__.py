@@ -1,0 +1,1 @@
+"""cauxo crystal oscillator: raw-file reader, measurements and bench figures."""

@@ -1,0 +1,26 @@
+# Search logic: d_cosim library and logic benches
+
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/cauxo_search_cosim.so
+COSIM_SOURCES := tb/cauxo_search_cosim.sv rtl/cauxo_search.sv
+
+.PHONY: build logic cosim-smoke
+
+build: $(COSIM_LIB)
+
+# vlnggen names its output after the first .v file it is given and has none
+# here, so it writes .so and _obj_dir. The library is renamed after the build.
+$(COSIM_LIB): $(COSIM_SOURCES)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice -n -- vlnggen -Wall --top-module cauxo_search_cosim \
+		$(addprefix $(CURDIR)/,$(COSIM_SOURCES)) > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	test -f $(COSIM_DIR)/.so || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen made no library"; exit 1; }
+	mv $(COSIM_DIR)/.so $@
+
+logic:
+	bash tb/run_logic.sh
+
+cosim-smoke: $(COSIM_LIB)
+	bash tb/run_smoke.sh
