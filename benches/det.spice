@@ -1,16 +1,120 @@
-cauxo detector threshold
+cauxo detector threshold and settling near the trip
+
+* bias and references
 Vdd vdd 0 {vdd}
-Va a 0 0
-Xbuf a 0 0 vdd vdd x sky130_fd_sc_hd__buf_1
+Ibias vdd nbias 10u
+Rbias vdd nbias 10meg
+Xbias vdd 0 nbias iref idet islc cauxo_bias
+Rref_load iref 0 50k
+Rslc_load islc 0 50k
+Vcm_src vcm_src 0 0.9
+Rcm vcm_src vcm 10k
+Vref_src vref_src 0 1.245
+Rref vref_src vref 10k
+
+* xin drive
+* The source amplitude follows a piecewise-linear envelope whose levels and
+* times are rewritten between the three runs below. The 200 Ohm source and
+* 13.8 pF load stand in for the crystal and the gate node (MIM, pin, wiring).
+.param f0=16e6
+.param l0=0.40 l1=0.40 l2=0.29
+.param t0=1u t1=1.5u t2=4u t3=26u t4=27u
+Venv env 0 PWL(0 {l0} {t0} {l0} {t1} {l1} {t2} {l1} {t3} {l2} {t4} {l2})
+Bxin xin_src 0 V = v(vcm) + v(env)*sin(2*pi*f0*time)
+Rxin xin_src xin 200
+Cxin xin 0 13.8p
+
+* detector and its load
+Vdet_supply vdd vdd_det 0
+Vdet_bias idet ib_det 0
+Xdet vdd_det 0 xin vref ib_det above cauxo_det
+Xload above 0 0 vdd vdd load_out sky130_fd_sc_hd__buf_1
+
+* fundamental of xin at the pin
+Bsin fund_sin 0 V = (v(xin)-v(vcm))*sin(2*pi*f0*time)
+Bcos fund_cos 0 V = (v(xin)-v(vcm))*cos(2*pi*f0*time)
+
+.csparam vhalf={vdd/2}
+.csparam period={1/f0}
+.option num_threads=1
+.save v(above) v(env) v(xin) v(vcm) v(xdet.hold) v(fund_sin) v(fund_cos)
+.save i(vdet_supply) i(vdet_bias)
+
 .control
-op
-print v(x)
-let t = vector(10)
-let b = t gt 4.5
-print b
-let c = b[1,9] - b[0,8]
-print c
-let s = mean(abs(c))*length(c)
-print s
+* coarse ramp, 5 mV/us down from 0.40 V
+tran 1n 27u 0 2n
+meas tran t_coarse when v(above)=$&vhalf fall=1 from=4u
+meas tran a_coarse find v(env) at=t_coarse
+let fine_high = a_coarse + 0.03
+let fine_start = a_coarse + 0.012
+let fine_stop = a_coarse + 0.001
+set fine_high = $&fine_high
+set fine_start = $&fine_start
+set fine_stop = $&fine_stop
+destroy all
+
+* fine ramp, 0.25 mV/us through the coarse trip
+* Lag puts the coarse trip 4 to 8 mV low, so the fine ramp starts 12 mV
+* above it. A trip before the ramp starts fails the measure.
+alterparam l0 = $fine_high
+alterparam l1 = $fine_start
+alterparam l2 = $fine_stop
+alterparam t0 = 2u
+alterparam t1 = 2.5u
+alterparam t2 = 6.5u
+alterparam t3 = 50.5u
+alterparam t4 = 51u
+reset
+tran 1n 51u 0 2n
+meas tran t_trip when v(above)=$&vhalf fall=1 from=6.5u
+meas tran a_source find v(env) at=t_trip
+let t_from = t_trip - 2*period
+let t_to = t_trip + 2*period
+meas tran sin_integral integ v(fund_sin) from=$&t_from to=$&t_to
+meas tran cos_integral integ v(fund_cos) from=$&t_from to=$&t_to
+let a_pin = 2*sqrt(sin_integral^2 + cos_integral^2)/(t_to - t_from)
+let t_before = t_trip - 4*period
+meas tran hold_max max v(xdet.hold) from=$&t_before to=$&t_trip
+meas tran hold_min min v(xdet.hold) from=$&t_before to=$&t_trip
+let error_mv = (a_pin - 0.345)*1000
+let hold_ripple_mv = (hold_max - hold_min)*1000
+let gain = a_pin/a_source
+let dwell_high = (a_pin + 0.005)/gain
+let dwell_low = (a_pin - 0.005)/gain
+let dwell_start = dwell_high + 0.03
+set error_mv = $&error_mv
+set hold_ripple_mv = $&hold_ripple_mv
+set dwell_high = $&dwell_high
+set dwell_low = $&dwell_low
+set dwell_start = $&dwell_start
+destroy all
+
+* dwell test: 5 mV above the trip, then 5 mV below, each settled for 6 us
+* and then watched for one 8 us dwell
+alterparam l0 = $dwell_start
+alterparam l1 = $dwell_high
+alterparam l2 = $dwell_low
+alterparam t0 = 2u
+alterparam t1 = 2.5u
+alterparam t2 = 16.5u
+alterparam t3 = 17u
+alterparam t4 = 31u
+reset
+tran 1n 31u 0 2n
+meas tran supply_a avg i(vdet_supply) from=8.5u to=16.5u
+meas tran bias_a avg i(vdet_bias) from=8.5u to=16.5u
+let points = length(time)
+let level = v(above) gt vhalf
+let toggle = abs(level[1,points-1] - level[0,points-2])
+let later = time[1,points-1]
+let in_high = (later ge 8.5u) and (later le 16.5u)
+let in_low = (later ge 23u) and (later le 31u)
+let edges_near_trip = mean(toggle*(in_high + in_low))*length(toggle)
+let supply_ua = (supply_a + bias_a)*1e6
+
+echo "error_mv = $error_mv"
+echo "edges_near_trip = $&edges_near_trip"
+echo "hold_ripple_mv = $hold_ripple_mv"
+echo "supply_ua = $&supply_ua"
 .endc
 .end

@@ -1,0 +1,142 @@
+* cauxo osc: whole oscillator with its search, Q = 100 crystal
+
+* The crystal is a time-scaled stand-in with Q = 100 (Rm 80 Ohm, Lm 85.8 uH, Cm 1.3 pF, C0 3 pF), so its
+* envelope settles in about 2 us and dwell 8 at 1 MHz is long enough for a step. The start comes from
+* the supply ramp, not from noise.
+
+* supplies: vsup feeds the IP alone, vbench the bench's own cells
+* The DC values serve the .op, .ac and .noise after the walk, the ramps the transient.
+Vsup vdd 0 DC {vdd} PWL(0 0 1u {vdd})
+Vbench vbench 0 DC {vdd} PWL(0 0 1u {vdd})
+Vss vss 0 0
+
+* bench references through their source impedances
+Vcm_src vcm_src 0 DC 0.9 PWL(0 0 1u 0.9)
+Rcm vcm_src vcm 10k
+Vref_src vref_src 0 DC 1.245 PWL(0 0 1u 1.245)
+Rref vref_src vref 10k
+Ibias vbench ibias DC 10u PWL(0 0 1u 10u)
+Rbias vbench ibias 10Meg
+
+* the IP
+Xbias vdd vss ibias iref idet islc cauxo_bias
+Xcore vdd vss xin xout vcm iref code0 code1 code2 code3 code4 fine cauxo_core
+Xload vss xin xout cauxo_load
+Xdet vdd vss xin vref idet above cauxo_det
+Xslicer vdd vss xin xout islc clk_out cauxo_slicer
+
+* crystal and pins, 1.5 pF a pin of pad, ESD and board
+Rm xin m1 80
+Lm m1 m2 85.8u
+Cm m2 xout 1.3p
+C0 xin xout 3p
+Cpin_xin xin 0 1.5p
+Cpin_xout xout 0 1.5p
+
+* test current for the .ac after the walk, zero in the transient
+Iac xout xin dc 0 ac 1
+
+* clock load
+Xclk_load clk_out vss vss vbench vbench clk_buffered sky130_fd_sc_hd__buf_1
+
+* search clock 1 MHz, reset released at 2 us, dwell 8
+* The logic's own inputs come from the bench with 1 ns edges through 1 kOhm; only
+* the lines that reach analog blocks pass kit cells.
+Vclock clock_src 0 PULSE(0 {vdd} 0.5u 1n 1n 0.5u 1u)
+Rclock clock_src clock 1k
+Vreset reset_src 0 DC {vdd} PWL(0 0 2u 0 2.001u {vdd})
+Rreset reset_src rst_n 1k
+Xtie vss vss vdd vdd tie_hi tie_lo sky130_fd_sc_hd__conb_1
+Xabove_buf above vss vss vdd vdd above_sense sky130_fd_sc_hd__buf_1
+
+* search logic through d_cosim
+.model sense adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p
+Asense [tie_lo tie_lo above_sense rst_n clock] [d_dwell1 d_dwell0 d_above d_rst_n d_clock] sense
+.model search d_cosim simulation="$ROOT/build/cosim/cauxo_search_cosim.so" delay=100p
+Asearch [d_dwell1 d_dwell0 d_above d_rst_n d_clock]
++ [d_fine d_weak d_done d_code4 d_code3 d_code2 d_code1 d_code0] search
+.model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
+Adrive [d_fine d_weak d_done d_code4 d_code3 d_code2 d_code1 d_code0]
++ [fine_bridge weak done code4_bridge code3_bridge code2_bridge code1_bridge code0_bridge] drive
+
+* code drivers, as the IP's logic would drive the core
+* Each held line has a link from its bridge and a hold source behind 1 TOhm. After the walk the two
+* swap, because d_cosim resets its outputs to zero at every new operating point.
+Rlink_fine fine_bridge fine_in 1
+Vhold_fine fine_level 0 0
+Rhold_fine fine_level fine_in 1e12
+Rlink_code4 code4_bridge code4_in 1
+Vhold_code4 code4_level 0 0
+Rhold_code4 code4_level code4_in 1e12
+Rlink_code3 code3_bridge code3_in 1
+Vhold_code3 code3_level 0 0
+Rhold_code3 code3_level code3_in 1e12
+Rlink_code2 code2_bridge code2_in 1
+Vhold_code2 code2_level 0 0
+Rhold_code2 code2_level code2_in 1e12
+Rlink_code1 code1_bridge code1_in 1
+Vhold_code1 code1_level 0 0
+Rhold_code1 code1_level code1_in 1e12
+Rlink_code0 code0_bridge code0_in 1
+Vhold_code0 code0_level 0 0
+Rhold_code0 code0_level code0_in 1e12
+Xfine_buf fine_in vss vss vdd vdd fine sky130_fd_sc_hd__buf_1
+Xcode4_buf code4_in vss vss vdd vdd code4 sky130_fd_sc_hd__buf_1
+Xcode3_buf code3_in vss vss vdd vdd code3 sky130_fd_sc_hd__buf_1
+Xcode2_buf code2_in vss vss vdd vdd code2 sky130_fd_sc_hd__buf_1
+Xcode1_buf code1_in vss vss vdd vdd code1 sky130_fd_sc_hd__buf_1
+Xcode0_buf code0_in vss vss vdd vdd code0 sky130_fd_sc_hd__buf_1
+
+* bench wire loads
+Cw_clock clock 0 5f
+Cw_rst_n rst_n 0 5f
+Cw_above_sense above_sense 0 5f
+Cw_tie_lo tie_lo 0 5f
+Cw_tie_hi tie_hi 0 2f
+Cw_clk_buffered clk_buffered 0 10f
+Cw_weak weak 0 10f
+Cw_done done 0 10f
+
+* XSPICE cuts trtol to 1 when a bridge is present, which shrinks every step of the 16 MHz
+* transient sevenfold. The bridges here only carry the search's slow lines, so the usual 7 stands.
+.option xtrtol=7
+
+.control
+save v(vdd) v(xin) v(xout) v(clk_out) v(done) v(weak) v(fine) v(code0) v(code1) v(code2) v(code3) v(code4) i(vsup)
+tran 2n 250u
+write osc.raw v(xin) v(xout) v(clk_out) v(done) v(weak) v(fine) v(code0) v(code1) v(code2) v(code3) v(code4) i(vsup)
+
+* amplitude at the end of the run, for the noise estimate
+meas tran xin_top max v(xin) from=240u to=250u
+meas tran xin_bottom min v(xin) from=240u to=250u
+let amplitude_end = (xin_top - xin_bottom) / 2
+
+* hold the found code and open the motional arm, leaving C0
+let top = length(time) - 1
+let half = v(vdd)[top] / 2
+foreach line fine code4 code3 code2 code1 code0
+  let level = (v($line)[top] gt half) * v(vdd)[top]
+  alter rlink_$line = 1e12
+  alter rhold_$line = 1
+  alter vhold_$line dc = $&level
+end
+alter rm = 1e12
+let rm_ac_ohm = @rm[resistance]
+print rm_ac_ohm
+
+* negative resistance at the found code
+save all
+op
+print v(code4) v(code3) v(code2) v(code1) v(code0) v(fine) v(xcore.tail) v(xin)
+ac lin 3 15.9meg 16.1meg
+let zx = v(xin) - v(xout)
+let rneg_all = -real(zx)
+let rneg_ohm = rneg_all[1]
+print rneg_ohm
+
+* phase-noise floor, estimated from .noise at the gate node as Sv / A^2
+noise v(xin) Iac lin 3 15.9meg 16.1meg
+let xin_noise = noise1.onoise_spectrum[1]
+let pn_floor_dbc = 10 * log10(xin_noise * xin_noise / (tran1.amplitude_end * tran1.amplitude_end))
+print pn_floor_dbc
+.endc

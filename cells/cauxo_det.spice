@@ -1,0 +1,120 @@
+* cauxo_det: amplitude detector, above is high while the xin crest exceeds vref
+.subckt cauxo_det vdd vss xin vref ib above
+
+* bias diode, 16 units of 0.31 uA from the 5 uA input
+* Every NMOS current source below is the same 1/12 um unit, about 0.2 V of
+* overdrive, so the tail and feed ratios come from unit counts.
+XMD1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD2 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD3 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD4 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD5 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD6 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD7 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD8 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD9 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD10 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD11 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD12 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD13 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD14 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD15 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD16 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tail, 8 units, 2.5 uA
+XMT1 hold ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2 hold ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3 hold ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4 hold ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT5 hold ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT6 hold ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT7 hold ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT8 hold ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* feed of the PMOS mirror, 7 units, 7/8 of the tail
+XMF1 mirror ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF2 mirror ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF3 mirror ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF4 mirror ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF5 mirror ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF6 mirror ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF7 mirror ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PMOS diode, 7 units
+* lvt keeps mirror near vdd - 0.9 V at ss and -40 C, which leaves M2 about
+* 0.18 V of drain headroom at the trip. 4/20 um units for 0.5% current
+* matching at about 0.2 V of overdrive.
+XMPD1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD2 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD4 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD5 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD6 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD7 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* current-source load of M2, 7 units matched to the diode
+XMPL1 compare mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPL2 compare mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPL3 compare mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPL4 compare mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPL5 compare mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPL6 compare mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPL7 compare mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* peak-detecting pair
+* 24/1 um keeps both sides in weak inversion (IC about 0.2) at 2.5 uA, with
+* 1 mV of offset sigma. MC puts M1's drain near M2's drain voltage at the
+* trip, because unequal drain-induced barrier lowering of the two sides
+* moved the trip by 5 to 10 mV with M1's drain on vdd.
+XM1 xdrain xin hold vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM2 compare vref hold vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMC vdd vdd xdrain vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* hold capacitor, 5.4 pF
+* 3 to 4 mV of ripple at the trip, and the tail discharges it at 0.46 V/us
+XCH hold vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+
+* comparison filter
+* RL returns compare to mirror, which is where compare sits at the trip, so
+* RL carries no current there and sets only the gain (4 mV per mV of
+* amplitude) and, with CF and the gate of MS, a pole near 170 kHz.
+XRL compare mirror vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+XCF compare vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* decision stage
+* MS is one PMOS diode unit at one feed unit of current, so it switches
+* where compare equals mirror.
+XMS stage compare vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMK stage ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hysteresis, about 25 nA pulled from compare while above is low
+* Four long devices in series make the small current. A 0.42 um width is
+* avoided because that model bin stops with a negative Pclm at ss. The
+* switch sits on top so that the stack's gate capacitance is never charged
+* from compare while above is high, which had left a slow drift on the trip.
+XMHS compare stage hyst1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMH1 hyst1 ib hyst2 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMH2 hyst2 ib hyst3 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMH3 hyst3 ib hyst4 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMH4 hyst4 ib vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+
+* output inverter, drives one gate input
+XMIP above stage vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN above stage vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* estimated wire loads
+Cw_vdd vdd vss 20f
+Cw_xin xin vss 10f
+Cw_vref vref vss 10f
+Cw_ib ib vss 15f
+Cw_hold hold vss 8f
+Cw_mirror mirror vss 10f
+Cw_compare compare vss 8f
+Cw_xdrain xdrain vss 3f
+Cw_stage stage vss 3f
+Cw_hyst1 hyst1 vss 1f
+Cw_hyst2 hyst2 vss 1f
+Cw_hyst3 hyst3 vss 1f
+Cw_hyst4 hyst4 vss 1f
+Cw_above above vss 5f
+.ends cauxo_det
