@@ -23,7 +23,7 @@ mc: build
 
 # the osc bench with the crystal left out, which must end with weak high
 weak: build
-	$(SIGNOFF) sim $(CONFIG) osc_nocrystal --corner tt -j 1 --out build/weak
+	bash benches/run_nocrystal.sh
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -3,6 +3,7 @@
 * The crystal is a time-scaled stand-in with Q = 100 (Rm 80 Ohm, Lm 85.8 uH, Cm 1.3 pF, C0 3 pF), so its
 * envelope settles in about 2 us and dwell 8 at 1 MHz is long enough for a step. The start comes from
 * the supply ramp, not from noise.
+.param rm_ohm=80 lm_henry=85.8u cm_farad=1.3p
 
 * supplies: vsup feeds the IP alone, vbench the bench's own cells
 * The DC values serve the .op, .ac and .noise after the walk, the ramps the transient.
@@ -26,9 +27,9 @@ Xdet vdd vss xin vref idet above cauxo_det
 Xslicer vdd vss xin xout islc clk_out cauxo_slicer
 
 * crystal and pins, 1.5 pF a pin of pad, ESD and board
-Rm xin m1 80
-Lm m1 m2 85.8u
-Cm m2 xout 1.3p
+Rm xin m1 {rm_ohm}
+Lm m1 m2 {lm_henry}
+Cm m2 xout {cm_farad}
 C0 xin xout 3p
 Cpin_xin xin 0 1.5p
 Cpin_xout xout 0 1.5p
@@ -103,12 +104,21 @@ Cw_done done 0 10f
 
 .control
 save v(vdd) v(xin) v(xout) v(clk_out) v(done) v(weak) v(fine) v(code0) v(code1) v(code2) v(code3) v(code4) i(vsup)
-tran 2n 250u
+
+* walk until done, then 25 us more; a search that never ends runs to 500 us and fails in the post
+stop when v(done) > 0.8
+tran 2n 500u
+let t_end = time[length(time) - 1] + 25e-6
+let t_from = t_end - 10e-6
+delete all
+stop when time > $&t_end
+resume
+delete all
 write osc.raw v(xin) v(xout) v(clk_out) v(done) v(weak) v(fine) v(code0) v(code1) v(code2) v(code3) v(code4) i(vsup)
 
 * amplitude at the end of the run, for the noise estimate
-meas tran xin_top max v(xin) from=240u to=250u
-meas tran xin_bottom min v(xin) from=240u to=250u
+meas tran xin_top max v(xin) from=$&t_from to=$&t_end
+meas tran xin_bottom min v(xin) from=$&t_from to=$&t_end
 let amplitude_end = (xin_top - xin_bottom) / 2
 
 * hold the found code and open the motional arm, leaving C0

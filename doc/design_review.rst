@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the requirements and the plan, and
+again later from a reading of the plan and the specification. Each finding below is a failing case
+they worked by hand. The table keeps what we changed and which run or test now covers it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With a stiff hold node the xin device of the detector conducts only near crests, so an
+       unfiltered comparison gives ``above`` as a 16 MHz pulse train and the once-a-dwell sample
+       almost never sees 20 highs in a row. The walk stalls near code 31.
+     - blocks amplitude
+     - The vref-side current is compared on a node filtered near 200 kHz, with hysteresis.
+     - det bench figure ``edges_near_trip`` (own row ``det_chatter``, must be 0); amplitude rows
+   * - R2
+     - Compared at an equal split, the trip sits 68 to 96 mV above vref − vcm, so every corner
+       ends at 0.45 to 0.50 V.
+     - blocks amplitude
+     - The comparator trips when the vref side carries 7/8 of the tail, with the pair in weak
+       inversion.
+     - ``det_error`` at every corner; amplitude, amplitude_mc
+   * - R3
+     - A full-Q crystal starts in about 1 ms. A 16-dwell timeout at dwell 8 expires first, and
+       short dwells overshoot the walk.
+     - blocks the IP with a real crystal
+     - The timeout is a fixed 16384 search clocks, dwell is 8 to 4096 clocks, and the osc bench's
+       dwell 8 is a time-scaled stand-in for its Q = 100 crystal.
+     - logic bench cases with slow plants (dwell 64, 512, 4096) and with no crystal; model bench
+       (not built yet)
+   * - R4
+     - At ss with MIM high each node carries about 15 pF, K falls to 2.25·10⁵ Ω/S and 400 Ω needs
+       1.85 mS, leaving almost no margin before extraction.
+     - blocks rneg_full extracted
+     - The pair is sized for gm ≥ 2.2 mS at ss, 85 C, 1.6 V (W/L = 400 in lvt, 2.9 mS measured by
+       ``.op``).
+     - rneg_full at every corner; on the extracted core once it is drawn
+   * - R5
+     - The osc deck ran ``.ac`` with the motional arm across the pins, so 154 Ω of network read as
+       10.7 kΩ and rneg_cal could never fail.
+     - misleads two binding rows
+     - Before ``.ac`` the deck opens the arm (Rm to 1 TΩ) and prints ``rm_ac_ohm``.
+     - osc bench; rneg_cal, rneg_cal_mc
+   * - R6
+     - At ff_hot the calibrated code is 8 or 9 and a step is 13 to 17%, so a threshold at the top of
+       its band ends above 0.45 V.
+     - may miss amplitude
+     - vref − vcm = 0.345 V with ±20 mV systematic and ±15 mV 3σ error allowed.
+     - amplitude, amplitude_mc
+   * - R7
+     - The Rf loop makes xin's mean vcm plus the core's offset, which moves the threshold one for
+       one, and no row read the amplitude under mismatch.
+     - misleads amplitude
+     - Row amplitude_mc, 10 samples at tt and 1.6 V.
+     - amplitude_mc
+   * - R8
+     - A model Rneg = K·I1/A without the output conductance and Rf settles 9 to 13% high.
+     - blocks model_amplitude
+     - Rloss(code) is fitted from ``.ac`` of core and load at the corner.
+     - model_amplitude (not built yet)
+   * - R9
+     - The standard pfet_01v8 mirror at ss, −40 C leaves M1's drain at 0.25 to 0.34 V and drives
+       M1 into triode.
+     - blocks rneg_full
+     - M3 and M4 are pfet_01v8_lvt with L = 0.5 µm. The detector has current-source loads.
+     - rneg_full at ss_cold, −40 C, 1.6 V (595 Ω in the first hand run)
+   * - R10
+     - With a low-ESR crystal one step is too large, and below about 9 Ω ``done`` never rose.
+     - misleads amplitude
+     - ``done`` is set at code 1 with ``above`` high. The fine range (S1) now covers low-ESR
+       crystals.
+     - logic bench cases "done at fine code 1" and "needs the fine range"
+   * - R11
+     - 22 osc runs of 6.5 minutes are three rounds on 8 cores, so CI came to 34 minutes.
+     - costs CI time
+     - Mismatch rows take 10 samples, planted circuit faults aim at rneg and det, and the osc
+       transient was cut to about 4.5 CPU-minutes (merged DAC groups, ``xtrtol``).
+     - CI wall time in the README
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With a 20 Ω crystal at ff_hot each 10 µA code adds about 160 mV, so the walk ends at code 3
+       with 477 mV, above the 450 mV limit.
+     - misses amplitude for low-ESR crystals
+     - A fine range: the search sets ``fine`` when ``above`` is still high at coarse code 7 and goes
+       on at fine code 28. Three more reference units switch in and every DAC unit carries
+       2.5 µA.
+     - logic bench case "needs the fine range"; the transistor run with a 20 Ω crystal is listed
+       in signoff/pending
+   * - S2
+     - The model bench ran the transistors at the model's own code, which hides a wrong
+       calibration (model 374 mV against 337 mV in the circuit).
+     - hides a missed model_amplitude
+     - The transistor circuit must find its own code with its search and detector, and its
+       calibrated amplitude is compared with the model's at the same corner.
+     - model_amplitude (not built yet, the rule stands in signoff/pending)
+   * - S3
+     - A fallback walk in the control script would take the RTL out of the whole-circuit run, so a
+       reversed code bus or an inverted ``above`` could ship.
+     - hides a logic fault
+     - The d_cosim search always runs in the transient. After the walk the code lines are held by
+       sources behind 1 TΩ that swap with the bridge links, and ``.op``, ``.ac`` and ``.noise`` run in
+       the same process.
+     - osc bench at every corner
