@@ -42,31 +42,33 @@ Bcos fund_cos 0 V = (v(xin)-v(vcm))*cos(2*pi*f0*time)
 
 .control
 * coarse ramp, 5 mV/us down from 0.40 V
-tran 1n 27u 0 2n
+tran 1n 27u 0 3n
 meas tran t_coarse when v(above)=$&vhalf fall=1 from=4u
 meas tran a_coarse find v(env) at=t_coarse
 let fine_high = a_coarse + 0.03
-let fine_start = a_coarse + 0.012
-let fine_stop = a_coarse + 0.001
+let fine_start = a_coarse + 0.014
+let fine_stop = a_coarse + 0.002
 set fine_high = $&fine_high
 set fine_start = $&fine_start
 set fine_stop = $&fine_stop
 destroy all
 
 * fine ramp, 0.25 mV/us through the coarse trip
-* Lag puts the coarse trip 4 to 8 mV low, so the fine ramp starts 12 mV
-* above it. A trip before the ramp starts fails the measure.
+* Lag puts the coarse trip 6 to 8 mV low, so the fine ramp starts 14 mV
+* above it. A trip outside the ramp fails the measure. Halving this
+* rate (run with reltol 1e-4 and 1 ns steps) raised the trip by 0.18 to
+* 0.21 mV at tt, ss_cold and ff_hot, so the lag in error_mv is about 0.4 mV.
 alterparam l0 = $fine_high
 alterparam l1 = $fine_start
 alterparam l2 = $fine_stop
 alterparam t0 = 2u
 alterparam t1 = 2.5u
 alterparam t2 = 6.5u
-alterparam t3 = 50.5u
-alterparam t4 = 51u
+alterparam t3 = 54.5u
+alterparam t4 = 55u
 reset
-tran 1n 51u 0 2n
-meas tran t_trip when v(above)=$&vhalf fall=1 from=6.5u
+tran 1n 55u 0 3n
+meas tran t_trip when v(above)=$&vhalf fall=1 from=8.5u to=54.5u
 meas tran a_source find v(env) at=t_trip
 let t_from = t_trip - 2*period
 let t_to = t_trip + 2*period
@@ -100,7 +102,7 @@ alterparam t2 = 16.5u
 alterparam t3 = 17u
 alterparam t4 = 31u
 reset
-tran 1n 31u 0 2n
+tran 1n 31u 0 3n
 meas tran supply_a avg i(vdet_supply) from=8.5u to=16.5u
 meas tran bias_a avg i(vdet_bias) from=8.5u to=16.5u
 let points = length(time)

@@ -32,13 +32,20 @@ XMT7 hold ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps
 XMT8 hold ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * feed of the PMOS mirror, 7 units, 7/8 of the tail
-XMF1 mirror ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF2 mirror ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF3 mirror ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF4 mirror ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF5 mirror ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF6 mirror ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF7 mirror ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF1 feed ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF2 feed ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF3 feed ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF4 feed ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF5 feed ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF6 feed ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF7 feed ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* feed cascode, a copy of M2 on vref
+* It holds the feed's drain at M2's source voltage, so the tail and the feed
+* see the same drain voltage. Without it, channel-length modulation made the
+* feed stronger than the tail and moved the trip down by 2 to 7 mV, most
+* at ff and 1.98 V.
+XMFC mirror vref feed vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * PMOS diode, 7 units
 * lvt keeps mirror near vdd - 0.9 V at ss and -40 C, which leaves M2 about
@@ -63,9 +70,9 @@ XMPL7 compare mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.1
 
 * peak-detecting pair
 * 24/1 um keeps both sides in weak inversion (IC about 0.2) at 2.5 uA, with
-* 1 mV of offset sigma. MC puts M1's drain near M2's drain voltage at the
-* trip, because unequal drain-induced barrier lowering of the two sides
-* moved the trip by 5 to 10 mV with M1's drain on vdd.
+* 1 mV of offset sigma. MC (6/1 um) holds M1's drain a VGS below vdd, near M2's
+* drain at the trip, so that drain-induced barrier lowering favours neither
+* side. With M1's drain on vdd the trip sat 4 to 5 mV lower.
 XM1 xdrain xin hold vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XM2 compare vref hold vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMC vdd vdd xdrain vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -76,10 +83,10 @@ XCH hold vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52
 
 * comparison filter
 * RL returns compare to mirror, which is where compare sits at the trip, so
-* RL carries no current there and sets only the gain (4 mV per mV of
-* amplitude) and, with CF and the gate of MS, a pole near 170 kHz.
+* RL carries no current there. It sets only the gain (3.6 mV per mV of
+* amplitude) and, with CF and the gate of MS, a pole near 190 kHz.
 XRL compare mirror vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
-XCF compare vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCF compare vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * decision stage
 * MS is one PMOS diode unit at one feed unit of current, so it switches
@@ -87,12 +94,13 @@ XCF compare vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XMS stage compare vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMK stage ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* hysteresis, about 25 nA pulled from compare while above is low
-* Four long devices in series make the small current. A 0.42 um width is
-* avoided because that model bin stops with a negative Pclm at ss. The
-* switch sits on top so that the stack's gate capacitance is never charged
-* from compare while above is high, which had left a slow drift on the trip.
-XMHS compare stage hyst1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hysteresis, 4.5 mV of amplitude
+* Four long devices in series make the small current, since the 0.42 um
+* width bin stops with a negative Pclm at ss. The switch sits on top and is
+* driven from a logic level, because a stack charged from compare, or a
+* gate on stage leaking below threshold, moved the falling trip with the
+* ramp rate.
+XMHS compare above_n hyst1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMH1 hyst1 ib hyst2 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XMH2 hyst2 ib hyst3 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XMH3 hyst3 ib hyst4 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
@@ -102,6 +110,10 @@ XMH4 hyst4 ib vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd
 XMIP above stage vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIN above stage vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* hysteresis drive, minimum inverter
+XMRP above_n above vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRN above_n above vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * estimated wire loads
 Cw_vdd vdd vss 20f
 Cw_xin xin vss 10f
@@ -109,6 +121,7 @@ Cw_vref vref vss 10f
 Cw_ib ib vss 15f
 Cw_hold hold vss 8f
 Cw_mirror mirror vss 10f
+Cw_feed feed vss 5f
 Cw_compare compare vss 8f
 Cw_xdrain xdrain vss 3f
 Cw_stage stage vss 3f
@@ -117,4 +130,5 @@ Cw_hyst2 hyst2 vss 1f
 Cw_hyst3 hyst3 vss 1f
 Cw_hyst4 hyst4 vss 1f
 Cw_above above vss 5f
+Cw_above_n above_n vss 2f
 .ends cauxo_det
