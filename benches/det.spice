@@ -27,7 +27,7 @@ Cxin xin 0 13.8p
 * detector and its load
 Vdet_supply vdd vdd_det 0
 Vdet_bias idet ib_det 0
-Xdet vdd_det 0 xin vref ib_det above cauxo_det
+Xdet vdd_det 0 xin vcm vref ib_det above cauxo_det
 Xload above 0 0 vdd vdd load_out sky130_fd_sc_hd__buf_1
 
 * fundamental of xin at the pin

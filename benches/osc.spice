@@ -23,7 +23,7 @@ Rbias vbench ibias 10Meg
 Xbias vdd vss ibias iref idet islc cauxo_bias
 Xcore vdd vss xin xout vcm iref code0 code1 code2 code3 code4 fine cauxo_core
 Xload vss xin xout cauxo_load
-Xdet vdd vss xin vref idet above cauxo_det
+Xdet vdd vss xin vcm vref idet above cauxo_det
 Xslicer vdd vss xin xout islc clk_out cauxo_slicer
 
 * crystal and pins, 1.5 pF a pin of pad, ESD and board

@@ -3,6 +3,6 @@
 Xbias vdd vss ibias iref idet islc cauxo_bias
 Xcore vdd vss xin xout vcm iref d0 d1 d2 d3 d4 fine cauxo_core
 Xload vss xin xout cauxo_load
-Xdet vdd vss xin vref idet above cauxo_det
+Xdet vdd vss xin vcm vref idet above cauxo_det
 Xslicer vdd vss xin xout islc clk_out cauxo_slicer
 .ends cauxo

@@ -1,5 +1,14 @@
 * cauxo_det: amplitude detector, above is high while the xin crest exceeds vref
-.subckt cauxo_det vdd vss xin vref ib above
+.subckt cauxo_det vdd vss xin vcm vref ib above
+
+* input coupling
+* The crest is compared about the mean of xin, not about vcm. Under hard
+* steering the core moves the mean of xin by -50 to +75 mV with corner and
+* code, which put that much error on the trip. CC and RB re-centre xin on vcm
+* with a 2 us time constant, short against an 8 us dwell. 6 pF against about
+* 0.1 pF of M1 gate keeps the loss near 1.5%, which the trip bench includes.
+XCC sense xin sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+XRB sense vcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=60
 
 * bias diode, 16 units of 0.31 uA from the 5 uA input
 * Every NMOS current source below is the same 1/12 um unit, about 0.2 V of
@@ -73,7 +82,7 @@ XMPL7 compare mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.1
 * 1 mV of offset sigma. MC (6/1 um) holds M1's drain a VGS below vdd, near M2's
 * drain at the trip, so that drain-induced barrier lowering favours neither
 * side. With M1's drain on vdd the trip sat 4 to 5 mV lower.
-XM1 xdrain xin hold vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM1 xdrain sense hold vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XM2 compare vref hold vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMC vdd vdd xdrain vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
@@ -117,6 +126,8 @@ XMRN above_n above vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * estimated wire loads
 Cw_vdd vdd vss 20f
 Cw_xin xin vss 10f
+Cw_vcm vcm vss 10f
+Cw_sense sense vss 5f
 Cw_vref vref vss 10f
 Cw_ib ib vss 15f
 Cw_hold hold vss 8f

@@ -62,8 +62,10 @@ First review
      - The Rf loop makes xin's mean vcm plus the core's offset, which moves the threshold one for
        one, and no row read the amplitude under mismatch.
      - misleads amplitude
-     - Row amplitude_mc, 10 samples at tt and 1.6 V.
-     - amplitude_mc
+     - Row amplitude_mc, 10 samples at tt and 1.6 V. The detector input is AC coupled and
+       re-centred on vcm, so neither the core's offset nor its large-signal shift of the mean of
+       xin reaches the trip.
+     - amplitude_mc; amplitude at every corner
    * - R8
      - A model Rneg = K·I1/A without the output conductance and Rf settles 9 to 13% high.
      - blocks model_amplitude
@@ -114,7 +116,9 @@ Second review
        calibration (model 374 mV against 337 mV in the circuit).
      - hides a missed model_amplitude
      - The transistor circuit must find its own code with its search and detector, and its
-       calibrated amplitude is compared with the model's at the same corner.
+       calibrated amplitude is compared with the model's at the same corner. The shift of the mean
+       of xin that the case assumes was real and larger (−50 to +74 mV on the first corner run),
+       and the AC-coupled detector input now removes it from the trip.
      - model_amplitude (not built yet, the rule stands in signoff/pending)
    * - S3
      - A fallback walk in the control script would take the RTL out of the whole-circuit run, so a

@@ -28,3 +28,12 @@ Code lost after the walk
 Port name rejected by the SystemVerilog tools
   ``weak`` is a keyword of SystemVerilog, so the search's flag is the port ``weak_crystal``. The
   decks still call the net ``weak``.
+
+Calibrated amplitude set by the mean of xin
+  The first full corner run ended at 303 mV at ff_hot, 410 mV at ss_cold and, with a 20 Ω crystal
+  at ff_hot, 263 mV, below the window. The crest of xin sat on vref in every case, but under hard
+  steering the core moves the mean of xin away from vcm, by +74 mV at the smallest fine code and
+  −50 mV at ss_cold. The detector compared the crest with vref about vcm, so that shift went into
+  the trip one for one. The det bench drives xin about vcm and could not see it. The detector
+  input is now AC coupled (6 pF MIM) and re-centred on vcm through 340 kΩ, so the crest is
+  measured about the mean of xin. The same change takes the core's own offset out of the trip.
