@@ -12,8 +12,8 @@ all: build
 include tb/logic.mk
 
 tb: build
-	$(SIGNOFF) sim $(CONFIG) osc --corner tt -j 1 --out build/tb
-	$(PYTHON) benches/osc_plot.py --raw $$(ls -d build/tb/spec/osc/*/ | head -n 1)osc.raw --out doc/plots/osc_tt.png
+	$(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 0 -j 2 --out build/tb
+	$(PYTHON) benches/osc_plot.py --raw build/tb/spec/osc/tt/osc.raw --out doc/plots/osc_tt.png
 
 corners: build
 	$(SIGNOFF) sim $(CONFIG) rneg det osc --samples 0 -j $(JOBS) --out build/corners

@@ -101,6 +101,7 @@ Cw_done done 0 10f
 * XSPICE cuts trtol to 1 when a bridge is present, which shrinks every step of the 16 MHz
 * transient sevenfold. The bridges here only carry the search's slow lines, so the usual 7 stands.
 .option xtrtol=7
+.option num_threads=1
 
 .control
 save v(vdd) v(xin) v(xout) v(clk_out) v(done) v(weak) v(fine) v(code0) v(code1) v(code2) v(code3) v(code4) i(vsup)

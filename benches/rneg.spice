@@ -28,6 +28,8 @@ C0 xin xout 3p
 * test current across the crystal's terminals
 Iac xout xin dc 0 ac 1
 
+.option num_threads=1
+
 .control
 op
 let vxin_dc = v(xin)

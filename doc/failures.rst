@@ -37,3 +37,9 @@ Calibrated amplitude set by the mean of xin
   the trip one for one. The det bench drives xin about vcm and could not see it. The detector
   input is now AC coupled (6 pF MIM) and re-centred on vcm through 340 kΩ, so the crest is
   measured about the mean of xin. The same change takes the core's own offset out of the trip.
+
+Osc run on more than one thread
+  Timed alone, a tt osc run took 6.8 CPU-minutes in 4.5 minutes of wall time, because the deck
+  left ngspice's device loop on all its threads. On circuits this small the threads cost more than
+  they give. The rneg and osc decks now set ``num_threads=1``, and the same run takes
+  2.7 CPU-minutes.

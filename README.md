@@ -47,7 +47,36 @@ which is how a missing, shorted or too lossy crystal is reported.
 Results
 -------
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/cauxo.toml -j 8` on the schematic netlist
+(kit transistors with junction areas and estimated wire loads). The corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.6 V, −40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Mismatch rows
+use fixed-seed samples at tt.
+
+| Row | Specification | tt | ss_cold | ff_hot | Worst (where) |
+| --- | --- | --- | --- | --- | --- |
+| rneg_full, −Re Z at code 31 | ≥ 400 Ω | | | | 512 Ω (ss, 85 C, 1.6 V; 12 points of process, temperature and supply) |
+| rneg_cal, −Re Z at the found code | ≥ 160 Ω | 267 Ω | 289 Ω | 235 Ω | 235 Ω (ff_hot); 242 Ω at ff 1.6 V |
+| rneg_cal_mc | ≥ 160 Ω | | | | 256 Ω (10 samples, tt, 1.6 V) |
+| amplitude, gate peak after calibration | 300 to 450 mV | 371.7 mV | 354.9 mV | 360.9 mV | 351.0 to 371.7 mV over the 6 corner points |
+| amplitude_mc | 300 to 450 mV | | | | 349.9 to 376.3 mV (10 samples, tt, 1.6 V) |
+| amplitude_low_esr, 20 Ω crystal (own row) | 300 to 450 mV | | | 383.5 mV (fine code 9) | |
+| duty | 45 to 55 % | 52.5 % | 50.1 % | 53.5 % | 53.5 % (ff_hot) |
+| supply, IP current | ≤ 500 µA at tt | 180.0 µA | 183.9 µA | 174.1 µA | |
+| function_typ, function | 15.84 to 16.16 MHz | 15.964 MHz | 15.907 MHz | 16.027 MHz | |
+| startup, to 300 mV of gate amplitude | ≤ 100 µs | 17.4 µs | 26.2 µs | 11.4 µs | 26.2 µs (ss_cold) |
+| stability, envelope variation | ≤ 5 % | 0.054 % | 0.082 % | 0.113 % | |
+| found code | | 10 | 12 | 8 | 9 to 11 at 1.6 V |
+| pn_floor, from `.noise` (stretch) | ≤ −140 dBc/Hz | −171.0 | −172.8 | −169.2 | |
+| det_error, trip minus (vref − vcm) | reported | −1.46 mV | +1.15 mV | −4.19 mV | |
+| cmp_offset, 3σ of 16 samples | reported | −9.4 mV | | | |
+| det_chatter, `above` edges near the trip (own row) | 0 | 0 | 0 | 0 | |
+| logic_bench, logic_reset | 0 failures, 0 unknowns | 0, 0 | | | |
+| model_amplitude | within 10 % | not built | | | listed in signoff/pending |
+| flow rows | no violation, no negative slack | not built | | | listed in signoff/pending |
+
+That run ended SIGNOFF OPEN once the pending list matched it. Both planted faults were caught: a
+fine reference left on takes rneg_full to 158 Ω, and a fine range entered one code late fails 4 cases
+of the logic bench.
 
 Every figure above comes from the schematic (kit transistors, junction areas and estimated wire
 loads), none from a drawn layout or the model, which are not built yet. The osc bench uses a
@@ -55,7 +84,13 @@ time-scaled crystal with Q = 100 (Rm 80 Ω, Lm 85.8 µH, Cm 1.3 pF, C0 3 pF) so 
 search clocks is long enough for the envelope to settle. The phase-noise floor is an estimate from
 `.noise` at the operating point after the walk, because ngspice has no periodic noise analysis.
 
-With the crystal taken out (`make weak`, tt) NOCRYSTAL_RECORD
+With the crystal taken out (`make weak`, tt, schematic, 17 ms of transient, 13.4 CPU-minutes) the
+search raised `weak` at 16.39 ms, 16384 search clocks after reset, and ended with `done` low, the fine
+range off and code 31.
+
+`make mc` (30 fixed-seed mismatch samples of the osc and det benches at tt and 1.6 V, schematic,
+15.4 minutes on 7 cores) gave a calibrated amplitude of 346.0 to 379.0 mV, rneg_cal of 252 to 276 Ω
+and a comparator offset of −9.1 mV at 3σ (30 samples), with no `above` edges near the trip.
 
 Usage
 -----
