@@ -1,4 +1,4 @@
-* cauxo_det: amplitude detector, above is high while the xin crest exceeds vref
+* cauxo_det: amplitude detector, above is high while the xin amplitude about its mean exceeds vref - vcm
 .subckt cauxo_det vdd vss xin vcm vref ib above
 
 * input coupling

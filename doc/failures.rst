@@ -30,8 +30,9 @@ Port name rejected by the SystemVerilog tools
   decks still call the net ``weak``.
 
 Calibrated amplitude set by the mean of xin
-  The first full corner run ended at 303 mV at ff_hot, 410 mV at ss_cold and, with a 20 Ω crystal
-  at ff_hot, 263 mV, below the window. The crest of xin sat on vref in every case, but under hard
+  A corner run of the schematic (``signoff sim signoff/cauxo.toml rneg osc osc_lowr det logic
+  --samples 0``) ended at 303 mV at ff_hot, 410 mV at ss_cold and, with a 20 Ω crystal at ff_hot,
+  263 mV, below the window. The crest of xin sat on vref in every case, but under hard
   steering the core moves the mean of xin away from vcm, by +74 mV at the smallest fine code and
   −50 mV at ss_cold. The detector compared the crest with vref about vcm, so that shift went into
   the trip one for one. The det bench drives xin about vcm and could not see it. The detector
@@ -39,7 +40,7 @@ Calibrated amplitude set by the mean of xin
   measured about the mean of xin. The same change takes the core's own offset out of the trip.
 
 Osc run on more than one thread
-  Timed alone, a tt osc run took 6.8 CPU-minutes in 4.5 minutes of wall time, because the deck
+  Timed alone under ``/usr/bin/time``, a tt osc run took 6.8 CPU-minutes in 4.5 minutes of wall time, because the deck
   left ngspice's device loop on all its threads. On circuits this small the threads cost more than
   they give. The rneg and osc decks now set ``num_threads=1``, and the same run takes
   2.7 CPU-minutes.

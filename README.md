@@ -47,8 +47,9 @@ which is how a missing, shorted or too lossy crystal is reported.
 Results
 -------
 
-All figures below come from one `signoff run signoff/cauxo.toml -j 8` on the schematic netlist
-(kit transistors with junction areas and estimated wire loads). The corners are tt (1.8 V, 27 C),
+All figures below come from the `signoff run signoff/cauxo.toml -j 8` that `.ci/run` made on a clean
+clone (8 cores), on the schematic netlist (kit transistors with junction areas and estimated wire
+loads). The corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.6 V, −40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Mismatch rows
 use fixed-seed samples at tt.
 
@@ -74,9 +75,9 @@ use fixed-seed samples at tt.
 | model_amplitude | within 10 % | not built | | | listed in signoff/pending |
 | flow rows | no violation, no negative slack | not built | | | listed in signoff/pending |
 
-That run ended SIGNOFF OPEN once the pending list matched it. Both planted faults were caught: a
-fine reference left on takes rneg_full to 158 Ω, and a fine range entered one code late fails 4 cases
-of the logic bench.
+That run ended SIGNOFF OPEN, with model_amplitude and the five flow rows failing and listed in
+signoff/pending. Both planted faults were caught: a fine reference left on takes rneg_full to
+158 Ω, and a fine range entered one code late fails 4 cases of the logic bench.
 
 Every figure above comes from the schematic (kit transistors, junction areas and estimated wire
 loads), none from a drawn layout or the model, which are not built yet. The osc bench uses a
@@ -113,7 +114,9 @@ failed is on signoff/pending, which lists every row not met yet and every part n
 with its reason. `.ci/run` installs what is missing (make, patch, and numpy, scipy, pytest and
 matplotlib from pip) and runs `make check`.
 
-CI_TIME
+On 8 cores `.ci/run` took 12 minutes 7 seconds of wall time on a clean clone (57.7 CPU-minutes),
+of which `signoff run` took 11.7 minutes. A tt osc run alone takes 2.75 CPU-minutes (`/usr/bin/time`
+on its deck, one thread).
 
 Layout
 ------
