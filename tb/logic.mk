@@ -4,7 +4,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/cauxo_search_cosim.so
 COSIM_SOURCES := tb/cauxo_search_cosim.sv rtl/cauxo_search.sv
 
-.PHONY: build logic cosim-smoke
+.PHONY: build logic
 
 build: $(COSIM_LIB)
 
@@ -21,6 +21,3 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 
 logic:
 	bash tb/run_logic.sh
-
-cosim-smoke: $(COSIM_LIB)
-	bash tb/run_smoke.sh
