@@ -5,15 +5,33 @@ PYTHON ?= python3
 CONFIG := signoff/cauxo.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all build tb corners mc weak test check model core digital clean
+# Python packages live in build/venv, which comes first on the PATH of every recipe, signoff's
+# post scripts included.
+SETUP := build/setup.stamp
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+
+.PHONY: all build setup tb plots corners mc weak test check model digital clean
 
 all: build
 
 include tb/logic.mk
+include layout/layout.mk
+
+# every bench simulates the drawn core from its extraction, and post scripts need the packages
+build: layout $(SETUP)
+
+setup: $(SETUP)
+
+$(SETUP): tools/setup.sh
+	bash tools/setup.sh
 
 tb: build
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 0 -j 2 --out build/tb
-	$(PYTHON) benches/osc_plot.py --raw build/tb/spec/osc/tt/osc.raw --out doc/plots/osc_tt.png
+	$(PYTHON) benches/osc_plot.py --raw build/tb/spec/osc/tt/osc.raw --out build/tb/osc_tt.png
+
+# the datasheet's plot, from a fresh tt run
+plots: tb
+	cp build/tb/osc_tt.png doc/plots/osc_tt.png
 
 corners: build
 	$(SIGNOFF) sim $(CONFIG) rneg det osc --samples 0 -j $(JOBS) --out build/corners
@@ -25,15 +43,19 @@ mc: build
 weak: build
 	bash benches/run_nocrystal.sh
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
+# both configurations run even when the first fails
 check: build test
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	status=0; \
+	$(SIGNOFF) run signoff/core.toml -j $(JOBS) || status=1; \
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=1; \
+	echo "signoff/pending:"; \
+	cat signoff/pending; \
+	exit $$status
 
-model core digital:
+model digital:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 

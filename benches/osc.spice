@@ -19,12 +19,9 @@ Rref vref_src vref 10k
 Ibias vbench ibias DC 10u PWL(0 0 1u 10u)
 Rbias vbench ibias 10Meg
 
-* the IP
-Xbias vdd vss ibias iref idet islc cauxo_bias
-Xcore vdd vss xin xout vcm iref code0 code1 code2 code3 code4 fine cauxo_core
-Xload vss xin xout cauxo_load
-Xdet vdd vss xin vcm vref idet above cauxo_det
-Xslicer vdd vss xin xout islc clk_out cauxo_slicer
+* the IP, through its own top level
+.include $ROOT/cells/cauxo.spice
+Xip vdd vss xin xout vcm vref ibias code0 code1 code2 code3 code4 fine above clk_out cauxo
 
 * crystal and pins, 1.5 pF a pin of pad, ESD and board
 Rm xin m1 {rm_ohm}
@@ -36,6 +33,17 @@ Cpin_xout xout 0 1.5p
 
 * test current for the .ac after the walk, zero in the transient
 Iac xout xin dc 0 ac 1
+
+* Rf's thermal noise for the .noise estimate
+* The body of res_xhigh_po is a behavioural resistor in ngspice and makes no noise. Rrf_noise is
+* set to Rf's value, as read from a copy of the load, and Vrf_noise shorts it, so its noise current
+* flows in Vrf_noise. Frf_noise puts that current across xout and xin, where Rf sits. The gain is 0
+* until the .noise run.
+Vrf_noise rf_noise 0 0
+Rrf_noise rf_noise 0 1Meg
+Frf_noise xout xin Vrf_noise 0
+Xrf_copy vss 0 rf_test cauxo_load
+Vrf_test rf_test 0 0.1
 
 * clock load
 Xclk_load clk_out vss vss vbench vbench clk_buffered sky130_fd_sc_hd__buf_1
@@ -138,7 +146,10 @@ print rm_ac_ohm
 * negative resistance at the found code
 save all
 op
-print v(code4) v(code3) v(code2) v(code1) v(code0) v(fine) v(xcore.tail) v(xin)
+print v(code4) v(code3) v(code2) v(code1) v(code0) v(fine) v(xip.xcore.tail) v(xin)
+let rf_ohm = 0.1 / abs(i(vrf_test))
+print rf_ohm
+set rf_ohm = $&rf_ohm
 ac lin 3 15.9meg 16.1meg
 let zx = v(xin) - v(xout)
 let rneg_all = -real(zx)
@@ -146,6 +157,8 @@ let rneg_ohm = rneg_all[1]
 print rneg_ohm
 
 * phase-noise floor, estimated from .noise at the gate node as Sv / A^2
+alter rrf_noise = $rf_ohm
+alter frf_noise gain = 1
 noise v(xin) Iac lin 3 15.9meg 16.1meg
 let xin_noise = noise1.onoise_spectrum[1]
 let pn_floor_dbc = 10 * log10(xin_noise * xin_noise / (tran1.amplitude_end * tran1.amplitude_end))

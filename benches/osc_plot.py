@@ -16,7 +16,7 @@ from cauxo.rawfile import RawFileError  # noqa: E402
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--raw", required=True, help="raw file of an osc run")
-    parser.add_argument("--out", required=True, help="PNG to write, e.g. doc/plots/osc_tt.png")
+    parser.add_argument("--out", required=True, help="PNG to write, e.g. build/tb/osc_tt.png")
     parser.add_argument("--vdd", type=float, default=1.8, help="supply of the run in V")
     parser.add_argument("--title", help="title above the plot")
     args = parser.parse_args(argv)

@@ -128,3 +128,123 @@ Second review
        sources behind 1 TΩ that swap with the bridge links, and ``.op``, ``.ac`` and ``.noise`` run in
        the same process.
      - osc bench at every corner
+
+Review of the whole circuit
+---------------------------
+
+The landed circuit was read again cell by cell and bench by bench, with its tt waveforms and the
+blocks' short benches at crossings that the corner table does not hold. Every built row was met.
+These are the faults that the reading and the runs showed, and what we did about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Duty rose with supply and temperature, from 50.1% at ss_cold to 53.5% at ff_hot and 54.0%
+       with ff transistors, high MIM, 1.98 V and 85 C, and mismatch moved it by about a point. No
+       row read duty under mismatch.
+     - may miss duty
+     - The slicer's single mirror output balanced at its diode's level, about 0.5 V above the
+       trip of the inverter behind it. An ideal comparator on the same xin and xout gave 50.0 to
+       50.2%, so the waveforms were not the cause. The output stage is now symmetric: copies of
+       both sides' currents push and pull the output, which balances near mid-supply. The clock
+       now reads 49.5 to 50.0% at tt, ss_cold, ff_hot and that crossing.
+     - duty at every corner; own row ``duty_mc`` (slicer bench, 30 samples at ff_hot); the
+       crossings record
+   * - L2
+     - The rneg bench, on which rneg_full is signed off extracted, loaded xin and xout with
+       neither the detector's input network nor the slicer's gates.
+     - misleads rneg_full by about 1%
+     - The bench instantiates the detector (vref through 10 kΩ, ``above`` into a buffer) and the
+       slicer (clock into a buffer), biased from cauxo_bias as in the oscillator. At ss_cold,
+       85 C, 1.6 V rneg_full went from 504.6 to 500.6 Ω.
+     - rneg_full in signoff/cauxo.toml and signoff/core.toml
+   * - L3
+     - The body of res_xhigh_po is a behavioural resistor in ngspice, with no thermal noise and no
+       temperature coefficient, so pn_floor left Rf out and no run had Rf, RB or RL at their
+       −40 C or 85 C values.
+     - misleads pn_floor and the corners of three resistors
+     - The osc bench injects the thermal noise of a linear resistor of Rf's value across xin and
+       xout in the ``.noise`` run. It moved the estimate by about 0.01 dB. The crossings ran the
+       three resistors at their temperature ends from scaled copies of the cells.
+     - pn_floor; the crossings record
+   * - L4
+     - No bench instantiated cells/cauxo.spice, so the top level that an integrator takes was
+       simulated nowhere.
+     - hides a wiring fault of the deliverable
+     - The osc benches and the no-crystal run instantiate the IP through cells/cauxo.spice.
+     - every osc row; ``make weak``
+   * - L6
+     - On a clean clone with an empty HOME, ``make tb`` ran its simulation and then stopped for want
+       of matplotlib, and ``make check`` needed pytest and scipy, which only .ci/run installed.
+       ``make tb`` also rewrote a committed plot.
+     - blocks a new user
+     - tools/setup.sh installs make and patch where missing and the Python packages into
+       build/venv. ``make tb``, ``make test`` and ``make check`` run it, .ci/run shares it, and the
+       Makefile puts build/venv first on the PATH. ``make tb`` writes its plot to build/tb, and
+       ``make plots`` refreshes doc/plots/osc_tt.png.
+     - ``make tb`` and ``make test`` on a clean clone with an empty HOME
+
+Review of the drawn core
+------------------------
+
+Before the core was drawn, the plan for the layout and the model was read against the landed
+project and the sign-off rules, and each finding below is a case the first plan would have walked
+into.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Once cauxo_core has its layout, every bench simulates the extraction, so a circuit fault
+       planted in cells/cauxo_core.spice alone no longer moves any figure.
+     - breaks the faults check
+     - The fault ``fine_reference_always_on`` patches both views of the core (the schematic and
+       the DAC's order table in layout/dac.tcl) and is rebuilt with ``make layout``. In a copy it
+       took rneg_full to 154.8 Ω at ss_cold, 85 C, 1.6 V, and LVS still matched.
+     - the faults check of signoff/cauxo.toml (rneg_full)
+   * - C2
+     - A DAC bit written as one wide switch and one wide source does not match 2^k drawn units
+       with their own mid nodes, dummies with an inner node are compared as devices, and a
+       44.7 µm MIM is beyond the generator's 30 µm.
+     - core.toml cannot pass LVS
+     - The DAC is written as 35 unit instances of cauxo_core_unit, every dummy has all its
+       terminals on vss or vdd, and the vcm MIM is drawn and written as five pieces (four of
+       20.45 µm and one of 12.4 × 26.4 µm).
+     - lvs in signoff/core.toml (79 devices and 12 ports match)
+   * - C3
+     - A layout fault with no build keeps the clean GDS, one built by ``make core`` fails inside
+       signoff's own run, and a dropped via among parallel vias changes no connection.
+     - the layout fault catches nothing
+     - ``make layout`` only draws and extracts. The fault ``dac_unit_on_wrong_bit`` moves one
+       unit of bit 4 onto the d3 track, a connection with no parallel path, with
+       ``build = "make layout"``.
+     - the faults check of signoff/core.toml (caught by lvs)
+   * - C4
+     - A model bench with a whole-circuit transient reruns three osc-length runs for its fault,
+       and an extracted core slows every osc run.
+     - breaks the 30-minute aim
+     - Faults stay on the rneg and logic benches. The extraction that the benches simulate merges
+       parallel fingers and the shorted dummies (83 devices, against 221 finger by finger), which
+       ran a 120 µs stretch of the osc transient 2.4 times faster. The long runs and their
+       CPU-minutes are recorded in the README.
+     - CI wall and CPU time in the README
+   * - C5
+     - Once cauxo.toml names the GDS, ``make tb``, ``corners`` and ``mc`` fail on a clean clone
+       because build/ holds no layout.
+     - blocks a new user
+     - ``make build`` depends on ``make layout``, which draws and extracts the core in about
+       three seconds.
+     - ``make tb`` on a clean clone

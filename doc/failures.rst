@@ -44,3 +44,38 @@ Osc run on more than one thread
   left ngspice's device loop on all its threads. On circuits this small the threads cost more than
   they give. The rneg and osc decks now set ``num_threads=1``, and the same run takes
   2.7 CPU-minutes.
+
+Clock duty pulled up by the slicer's output level
+  The osc bench at a crossing of the corners (ff transistors, high MIM, 1.98 V, 85 C) gave a duty
+  of 54.0%, and tt gave 52.5%. An ideal comparator on the same xin and xout gave 50.0 to 50.2%, so
+  the slicer was the cause. Its single mirror output balances at the diode's level, vdd − VSG,
+  about 0.5 V above the trip of the first inverter, and its gain is low, so the output crossed the
+  trip 25 to 70 mV of input early on the rising edge and as late on the falling one (the slicer run
+  alone at tt and at ff, 85 C, 1.6 and 1.98 V). The slicer now has a symmetric output stage, in
+  which copies of both sides' currents drive the output up and down and it balances near
+  mid-supply. The same crossing now gives 49.5%, and the slicer alone 49.6 to 50.2% over 20 points
+  of corner, supply and temperature. The slicer draws about 30 µA more.
+
+Wide ground straps against the DAC's tap ring
+  The first top level joined the DAC's tap ring to the amplifier's ground rail with two met1
+  straps 4 µm wide. Magic's full rules and the KLayout deck flagged the wide-metal spacing
+  (met1.3a, met1.3b, m1.3ab) against the DAC's own met1 just below the ring (``signoff run
+  signoff/core.toml --only drawn``). The straps are now four pairs of 2.5 µm, under the 3 µm at
+  which the wide-metal rule applies.
+
+Gate area extracted as wiring capacitance
+  The core's own extraction first read the GDS, flattened it and extracted with Magic's
+  defaults. It reported 122 pF of wiring, with about 100 fF on every DAC mid node and 2.7 pF from
+  xin to tail, because the gate areas came out again as coupling capacitance. With local output
+  and a full expand before extraction, as signoff's own extraction does, it reports 694.2 fF, the
+  same as signoff's.
+
+Extracted core three times slower in the osc transient
+  With the core drawn, a 120 µs stretch of the tt osc transient took 605 CPU-seconds on the
+  finger-by-finger extraction (221 devices in the core, the 29 dummy units and every finger
+  apart), against 182 on the old merged schematic and 336 on the 35-unit schematic, all run
+  side by side on this machine with the same timepoints. The cost is per device. The benches now
+  simulate the core's own Magic extraction with parallel fingers and shorted dummies merged
+  (83 devices, the same 694.2 fF), which took 256 CPU-seconds for the same stretch. Note that a
+  merged group (M=8 for a pair half, M=2 for a unit source) takes one mismatch draw at the size
+  of one finger, so mismatch samples overstate the pair's and the units' spread.
