@@ -41,9 +41,10 @@ Iac xout xin dc 0 ac 1
 
 .option num_threads=1
 
-* At 85 C and 1.98 V the operating point settled with xin at -7e14 V, a false solution that the
-* poly resistor model admits. Starting the solver with the crystal nodes at vcm avoids it.
-.nodeset v(xin)=0.9 v(xout)=0.9
+* At tt, 85 C and 1.98 V the operating point settled with xin at -7e14 V, a false solution that
+* the poly resistor model admits, and a nodeset at vcm cured it in one netlist order only. A 1 TOhm
+* shunt on every node rules out such a solution and moves rneg by less than 0.01 Ohm.
+.option rshunt=1e12
 
 .control
 op
