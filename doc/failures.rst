@@ -79,3 +79,22 @@ Extracted core three times slower in the osc transient
   (83 devices, the same 694.2 fF), which took 256 CPU-seconds for the same stretch. Note that a
   merged group (M=8 for a pair half, M=2 for a unit source) takes one mismatch draw at the size
   of one finger, so mismatch samples overstate the pair's and the units' spread.
+
+False operating point in the rneg bench
+  With the detector and the slicer added to the rneg bench, the operating point at tt, 85 C and
+  1.98 V settled with xin at −7·10¹⁴ V and gave rneg_full = −35.6 Ω (``signoff sim
+  signoff/core.toml rneg --corner tt``). The poly resistor's model admits such a solution once xin
+  is far off. A nodeset of xin and xout at vcm cured it in signoff/core.toml but not in
+  signoff/cauxo.toml, whose netlist lists the blocks in another order, where the first clean-clone
+  CI run failed with −143.1 Ω. The bench now shunts every node with 1 TΩ (``.option rshunt``),
+  which rules the solution out and moves rneg by less than 0.01 Ω.
+
+CI over its time aim with the drawn core
+  The first clean-clone CI run with the extracted core took 55 minutes of wall time and 302
+  CPU-minutes on 8 cores, against 12 minutes before. Each of the 17 osc-length runs took 14 to 18
+  minutes while eight ran together, since the core's extraction holds 70 DAC devices (35 units,
+  each with its own mid node) where the old schematic merged every bit into one switch and one
+  source. A second clean-clone run, after the rneg fix, took 62 minutes and 345 CPU-minutes, and
+  one tt osc run alone took 10.5 CPU-minutes. Tying each bit group's mid nodes together would let
+  the extraction merge a group into two devices, which cut a 120 µs stretch of the transient from
+  176 to 133 CPU-seconds in a trial on an edited netlist. That is not done yet.
