@@ -25,50 +25,62 @@ XCvcm5 vcm vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=26.4
 
 * reference diode, one unit always on and three more in the fine range
 * with four units sharing iref, every DAC unit carries a quarter of its current
-XR0 iref iref vdd vss cauxo_core_unit
-XF0 iref iref fine vss cauxo_core_unit
-XF1 iref iref fine vss cauxo_core_unit
-XF2 iref iref fine vss cauxo_core_unit
+XR0 tref iref vss cauxo_core_unit
+XF0 tfine iref vss cauxo_core_unit
+XF1 tfine iref vss cauxo_core_unit
+XF2 tfine iref vss cauxo_core_unit
 
-* tail DAC, bit k switches 2^k units of 10 uA, one instance a drawn unit
-XU0_0 tail iref d0 vss cauxo_core_unit
-XU1_0 tail iref d1 vss cauxo_core_unit
-XU1_1 tail iref d1 vss cauxo_core_unit
-XU2_0 tail iref d2 vss cauxo_core_unit
-XU2_1 tail iref d2 vss cauxo_core_unit
-XU2_2 tail iref d2 vss cauxo_core_unit
-XU2_3 tail iref d2 vss cauxo_core_unit
-XU3_0 tail iref d3 vss cauxo_core_unit
-XU3_1 tail iref d3 vss cauxo_core_unit
-XU3_2 tail iref d3 vss cauxo_core_unit
-XU3_3 tail iref d3 vss cauxo_core_unit
-XU3_4 tail iref d3 vss cauxo_core_unit
-XU3_5 tail iref d3 vss cauxo_core_unit
-XU3_6 tail iref d3 vss cauxo_core_unit
-XU3_7 tail iref d3 vss cauxo_core_unit
-XU4_0 tail iref d4 vss cauxo_core_unit
-XU4_1 tail iref d4 vss cauxo_core_unit
-XU4_2 tail iref d4 vss cauxo_core_unit
-XU4_3 tail iref d4 vss cauxo_core_unit
-XU4_4 tail iref d4 vss cauxo_core_unit
-XU4_5 tail iref d4 vss cauxo_core_unit
-XU4_6 tail iref d4 vss cauxo_core_unit
-XU4_7 tail iref d4 vss cauxo_core_unit
-XU4_8 tail iref d4 vss cauxo_core_unit
-XU4_9 tail iref d4 vss cauxo_core_unit
-XU4_10 tail iref d4 vss cauxo_core_unit
-XU4_11 tail iref d4 vss cauxo_core_unit
-XU4_12 tail iref d4 vss cauxo_core_unit
-XU4_13 tail iref d4 vss cauxo_core_unit
-XU4_14 tail iref d4 vss cauxo_core_unit
-XU4_15 tail iref d4 vss cauxo_core_unit
+* tail DAC, group k holds 2^k units of 10 uA, one instance a drawn unit
+XU0_0 t0 iref vss cauxo_core_unit
+XU1_0 t1 iref vss cauxo_core_unit
+XU1_1 t1 iref vss cauxo_core_unit
+XU2_0 t2 iref vss cauxo_core_unit
+XU2_1 t2 iref vss cauxo_core_unit
+XU2_2 t2 iref vss cauxo_core_unit
+XU2_3 t2 iref vss cauxo_core_unit
+XU3_0 t3 iref vss cauxo_core_unit
+XU3_1 t3 iref vss cauxo_core_unit
+XU3_2 t3 iref vss cauxo_core_unit
+XU3_3 t3 iref vss cauxo_core_unit
+XU3_4 t3 iref vss cauxo_core_unit
+XU3_5 t3 iref vss cauxo_core_unit
+XU3_6 t3 iref vss cauxo_core_unit
+XU3_7 t3 iref vss cauxo_core_unit
+XU4_0 t4 iref vss cauxo_core_unit
+XU4_1 t4 iref vss cauxo_core_unit
+XU4_2 t4 iref vss cauxo_core_unit
+XU4_3 t4 iref vss cauxo_core_unit
+XU4_4 t4 iref vss cauxo_core_unit
+XU4_5 t4 iref vss cauxo_core_unit
+XU4_6 t4 iref vss cauxo_core_unit
+XU4_7 t4 iref vss cauxo_core_unit
+XU4_8 t4 iref vss cauxo_core_unit
+XU4_9 t4 iref vss cauxo_core_unit
+XU4_10 t4 iref vss cauxo_core_unit
+XU4_11 t4 iref vss cauxo_core_unit
+XU4_12 t4 iref vss cauxo_core_unit
+XU4_13 t4 iref vss cauxo_core_unit
+XU4_14 t4 iref vss cauxo_core_unit
+XU4_15 t4 iref vss cauxo_core_unit
+
+* switch bank, 2/0.15 for every 10 uA unit, as in the reference, so each unit sees the same drop
+* drawn one device a group, t3 and t4 as two and four devices of 8 um
+XSR0 iref vdd tref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSF0 iref fine tfine vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XS0_0 tail d0 t0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1_0 tail d1 t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS2_0 tail d2 t2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS3_0 tail d3 t3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS3_1 tail d3 t3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS4_0 tail d4 t4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS4_1 tail d4 t4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS4_2 tail d4 t4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS4_3 tail d4 t4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends cauxo_core
 
-* DAC unit, a 10 uA source of 8/1 and its 2/0.15 switch
+* DAC unit, a 10 uA source of 8/1
 * W/L = 8/1 puts VDS,sat near 0.1 V, inside the 0.27 V that the tail node keeps at ss, -40 C
-* the source is drawn as two fingers of 4/1 sharing the mid drain
-* the switch is in every unit and in the reference so that the mirror sees the same drop
-.subckt cauxo_core_unit out gate en vss
-XMsw out en mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMu mid gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* drawn as two fingers of 4/1 sharing the drain
+.subckt cauxo_core_unit out gate vss
+XMu out gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.58 ps=17.16
 .ends cauxo_core_unit

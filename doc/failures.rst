@@ -97,4 +97,13 @@ CI over its time aim with the drawn core
   source. A second clean-clone run, after the rneg fix, took 62 minutes and 345 CPU-minutes, and
   one tt osc run alone took 10.5 CPU-minutes. Tying each bit group's mid nodes together would let
   the extraction merge a group into two devices, which cut a 120 µs stretch of the transient from
-  176 to 133 CPU-seconds in a trial on an edited netlist. That is not done yet.
+  176 to 133 CPU-seconds in a trial on an edited netlist.
+
+  The fix moved the switches out of the units. Each unit is now a source alone whose drain
+  reaches its group's track, and a bank of seven switches under the array (one group a switch,
+  t3 and t4 drawn as two and four devices of 8 µm) joins each group to the tail or, for the
+  reference and fine units, to iref. Every group keeps 2 µm of switch for each unit, as the
+  reference does, so each unit still sees the same drop. The extraction now holds 26 devices
+  where it held 83, and the osc transient runs on KLU with `.noise` and the other analyses after
+  the walk on Sparse. One tt osc run took 401 s of wall time with four other simulations running
+  beside it, against 630 s alone before (``signoff sim`` of the osc bench at tt and 1.8 V).

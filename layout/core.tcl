@@ -21,16 +21,19 @@ namespace eval cauxo_core {
         xout {45.32 22.90 45.82 23.90}
         vcm  {45.32 26.46 45.82 26.95}
     }
-    variable dac_stubs {
-        iref 2.765 vss 5.03 vdd 7.165 fine 11.565 d0 15.965 d1 20.365 d2 24.765 d3 29.165 d4 33.565
+    # Ports on the core's bottom edge, over the DAC's stubs (x in the DAC's own um). Every stub
+    # but vdd's is carried down to the port of its net.
+    variable bottom_pins {
+        iref 2.765 vss 5.03 fine 11.565 d0 15.965 d1 20.365 d2 24.765 d3 29.165 d4 33.565
     }
+    variable dac_bottom -12.2
     variable dac_tail {18.06 42.21 18.4 42.81}
     variable dac_ring_top {42.45 42.76}
 
-    # vdd reaches the reference unit's enable on a met1 track under the DAC, so the DAC's
+    # vdd reaches the reference switch's gate on a met1 track under the DAC, so the DAC's
     # met2 port stubs can run on down to the core's bottom edge across it.
-    variable vdd_track {-1.6 -1.1}
-    variable bottom -2.5
+    variable vdd_track {-13.3 -12.8}
+    variable bottom -14.2
     variable vdd_column {47.0 47.5}
 }
 
@@ -80,15 +83,16 @@ proc cauxo_core::draw {} {
     variable amp_x
     variable amp_y
     variable amp_pins
-    variable dac_stubs
+    variable bottom_pins
     variable dac_tail
+    variable dac_bottom
     variable dac_ring_top
     variable vdd_track
     variable bottom
     variable vdd_column
 
     cauxo_draw_amp
-    cauxo_draw_dac
+    set dac_stubs [cauxo_draw_dac]
     cellname create cauxo_core
     load cauxo_core
     place cauxo_core_dac $dac_x $dac_y
@@ -107,26 +111,36 @@ proc cauxo_core::draw {} {
         rect metal1 [expr {$dac_x + $x1}] [expr {$dac_y + $ring_y1}] [expr {$dac_x + $x2}] [expr {$amp_y + 0.6}]
     }
 
-    # vdd, from the amplifier's right side down and under the DAC to the reference enable
+    # vdd, from the amplifier's right side down to a track under the DAC
     lassign [dict get $amp_pins vdd] x1 y1 x2 y2
     lassign $vdd_column column_x1 column_x2
     lassign $vdd_track track_y1 track_y2
+    set track_middle [expr {($track_y1 + $track_y2) / 2.0}]
     rect metal2 [expr {$amp_x + $x1}] [expr {$amp_y + $y1}] $column_x2 [expr {$amp_y + $y2}]
     rect metal2 $column_x1 $track_y1 $column_x2 [expr {$amp_y + $y2}]
-    set vdd_x [expr {$dac_x + [dict get $dac_stubs vdd]}]
-    set track_middle [expr {($track_y1 + $track_y2) / 2.0}]
-    rect metal1 [expr {$vdd_x - 0.165}] $track_y1 $column_x2 $track_y2
     via1 [expr {($column_x1 + $column_x2) / 2.0}] $track_middle
-    via1 $vdd_x $track_middle
-    rect metal2 [expr {$vdd_x - 0.17}] $track_y1 [expr {$vdd_x + 0.17}] [expr {$dac_y + 0.6}]
+    set track_x1 $column_x1
 
-    # ports on the core's bottom edge, the DAC's stubs carried down
+    # DAC stubs: vdd's onto the track, the others down to their ports
+    set stub_top [expr {$dac_y + $dac_bottom + 0.6}]
     foreach {net x} $dac_stubs {
+        set x [expr {$dac_x + $x}]
         if {$net eq "vdd"} {
+            via1 $x $track_middle
+            rect metal2 [expr {$x - 0.17}] $track_y1 [expr {$x + 0.17}] $stub_top
+            set track_x1 [expr {min($track_x1, $x - 0.165)}]
             continue
         }
+        if {![dict exists $bottom_pins $net] || abs($dac_x + [dict get $bottom_pins $net] - $x) > 1e-6} {
+            error "cauxo_core: the DAC's $net stub is not over the $net port"
+        }
+        rect metal2 [expr {$x - 0.17}] $bottom [expr {$x + 0.17}] $stub_top
+    }
+    rect metal1 $track_x1 $track_y1 $column_x2 $track_y2
+
+    # ports on the core's bottom edge
+    foreach {net x} $bottom_pins {
         set x [expr {$dac_x + $x}]
-        rect metal2 [expr {$x - 0.17}] $bottom [expr {$x + 0.17}] [expr {$dac_y + 0.6}]
         pin $net metal2 [expr {$x - 0.17}] $bottom [expr {$x + 0.17}] [expr {$bottom + 0.5}] [port_index $net]
     }
 

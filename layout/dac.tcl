@@ -1,28 +1,42 @@
-# Tail DAC array of cauxo_core, drawn by cauxo_draw_dac into cell cauxo_core_dac
+# Tail DAC of cauxo_core, drawn by cauxo_draw_dac into cell cauxo_core_dac
 
 namespace eval cauxo_dac {
-    # Unit order, top row first. An entry is enable/drain, and a dummy has every terminal on vss.
-    # Every bit is point-symmetric about the centre, where the reference and fine units sit.
-    # d0 and the inner dummy take the one remaining symmetric pair.
+    # Unit order, top row first. An entry names the group whose track takes the unit's drain,
+    # and a dummy has every terminal on vss. Every group is point-symmetric about the centre,
+    # where the reference and fine units sit. t0 and the inner dummy take the one remaining
+    # symmetric pair.
     variable order {
-        {dummy  dummy    dummy    dummy     dummy     dummy    dummy    dummy}
-        {dummy  d3/tail  d4/tail  d1/tail   d4/tail   d2/tail  d4/tail  dummy}
-        {dummy  d4/tail  d4/tail  d3/tail   d4/tail   d3/tail  dummy    dummy}
-        {dummy  d3/tail  d2/tail  vdd/iref  fine/iref d4/tail  d4/tail  dummy}
-        {dummy  d4/tail  d4/tail  fine/iref fine/iref d2/tail  d3/tail  dummy}
-        {dummy  d0/tail  d3/tail  d4/tail   d3/tail   d4/tail  d4/tail  dummy}
-        {dummy  d4/tail  d2/tail  d4/tail   d1/tail   d4/tail  d3/tail  dummy}
-        {dummy  dummy    dummy    dummy     dummy     dummy    dummy    dummy}
+        {dummy  dummy  dummy  dummy  dummy  dummy  dummy  dummy}
+        {dummy  t3     t4     t1     t4     t2     t4     dummy}
+        {dummy  t4     t4     t3     t4     t3     dummy  dummy}
+        {dummy  t3     t2     tref   tfine  t4     t4     dummy}
+        {dummy  t4     t4     tfine  tfine  t2     t3     dummy}
+        {dummy  t0     t3     t4     t3     t4     t4     dummy}
+        {dummy  t4     t2     t4     t1     t4     t3     dummy}
+        {dummy  dummy  dummy  dummy  dummy  dummy  dummy  dummy}
     }
 
     # Row tracks on met2, bottom first. iref is the top track, next to the source gate contacts
-    # and the vss track, so its short stubs cross no enable track.
-    variable tracks {tail d4 d3 d2 d1 d0 fine vdd vss iref}
-    variable enables {d0 d1 d2 d3 d4 fine vdd}
-    variable drains {tail iref}
+    # and the vss track.
+    variable tracks {t4 t3 t2 t1 t0 tfine tref vss iref}
+    variable groups {t0 t1 t2 t3 t4 tfine tref}
 
-    # Column whose free slot carries each vertical met3 bus
-    variable bus_column {iref 0 vdd 1 fine 2 d0 3 d1 4 d2 5 d3 6 d4 7}
+    # Column whose free slot carries each vertical met3 bus. The switch of each group sits in
+    # the bank under its bus.
+    variable bus_column {iref 0 tref 1 tfine 2 t0 3 t1 4 t2 5 t3 6 t4 7}
+
+    # Switch bank, one group a column: enable, drain and the widths of its devices. Every group
+    # keeps 2 um of 0.15 um switch for each 10 uA unit, as the reference does, so that every
+    # unit sees the same drop.
+    variable bank {
+        tref  {vdd  iref {2}}
+        tfine {fine iref {6}}
+        t0    {d0   tail {2}}
+        t1    {d1   tail {4}}
+        t2    {d2   tail {8}}
+        t3    {d3   tail {8 8}}
+        t4    {d4   tail {8 8 8 8}}
+    }
 
     # Pitches and the array's offset inside the tap ring (um)
     variable pitch_x 4.4
@@ -36,12 +50,18 @@ namespace eval cauxo_dac {
     # Places inside a unit, from its lower-left corner (um)
     variable source_x 1.49
     variable source_y 2.68
-    variable switch_x 3.56
-    variable switch_y 1.85
     variable gate_x 0.84
-    variable enable_x 4.2
-    variable drain_x 3.78
     variable slot_x 2.135
+
+    # Switch bank under the array (um): the top of the gate pads, the two met2 lines across the
+    # switches, the gate bars, the bank's tap row and the cell's bottom edge
+    variable pad_y -10.5
+    variable group_line_y -8.9
+    variable drain_line_y -9.8
+    variable bar_y {-11.3 -11.0}
+    variable bank_tap_y {-12.2 -11.79}
+    variable bottom -12.2
+    variable switch_pitch 1.1
 }
 
 # Painting procs
@@ -130,38 +150,22 @@ proc cauxo_dac::reach {nets row_y} {
     return [list [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]]
 }
 
-# One unit, a 2/0.15 switch beside an 8/1 source drawn as two fingers of 4/1. The offsets follow
-# the generator's layout of these two devices (source columns at 0 and +-1.29 um, switch columns
-# at +-0.22 um), so they must be checked again if a device size changes.
-# Returns the via places on the row's tracks as a list of net and x.
-proc cauxo_dac::unit {x0 y0 enable drain} {
+# One unit, an 8/1 source drawn as two fingers of 4/1 sharing the drain. The offsets follow the
+# generator's layout of this device (finger columns at 0 and +-1.29 um), so they must be checked
+# again if its size changes. Returns the via places on the row's tracks as a list of net and x.
+proc cauxo_dac::unit {x0 y0 group} {
     variable source_x
     variable source_y
-    variable switch_x
-    variable switch_y
     variable gate_x
-    variable enable_x
-    variable drain_x
     variable source_def
-    variable switch_def
-    variable enables
-    variable drains
 
-    set dummy [expr {$enable eq "dummy"}]
     set xs [expr {$x0 + $source_x}]
     set ys [expr {$y0 + $source_y}]
-    set xw [expr {$x0 + $switch_x}]
-    set yw [expr {$y0 + $switch_y}]
     set xg [expr {$x0 + $gate_x}]
-    set xe [expr {$x0 + $enable_x}]
-    set xd [expr {$x0 + $drain_x}]
-    set vias {}
 
-    # devices
     place $source_def $xs $ys
-    place $switch_def $xw $yw
 
-    # source gate strap and contact
+    # gate strap and contact
     set strap_y [expr {$ys + 2.08}]
     rect polysilicon [expr {$xs - 1.145}] $strap_y [expr {$xs + 1.145}] [expr {$strap_y + 0.33}]
     set cy [expr {$strap_y + 0.195}]
@@ -179,39 +183,87 @@ proc cauxo_dac::unit {x0 y0 enable drain} {
         via1 $x [track_y vss $y0]
     }
 
-    # mid node: source drain up and over to the switch source
-    set top [expr {$y0 + 5.15}]
-    rect metal1 [expr {$xs - 0.115}] [expr {$ys + 2.0}] [expr {$xs + 0.115}] $top
-    rect metal1 [expr {$xw - 0.335}] [expr {$yw + 1.155}] [expr {$xw - 0.105}] $top
-    rect metal1 [expr {$xs - 0.115}] [expr {$top - 0.3}] [expr {$xw - 0.105}] $top
-
-    # switch drain up past the output tracks
-    set high [lindex [reach [list {*}$drains vss] $y0] 1]
-    rect metal1 [expr {$xw + 0.105}] [expr {$yw + 1.155}] [expr {$xw + 0.335}] $high
-
-    # switch gate over to its enable stub
-    rect metal1 [expr {$xw - 0.145}] [expr {$yw - 1.235}] [expr {$xe + 0.13}] [expr {$yw - 1.005}]
-    set high [lindex [reach [list {*}$enables vss] $y0] 1]
-    rect metal1 [expr {$xe - 0.13}] [expr {$yw - 1.235}] [expr {$xe + 0.13}] $high
-
-    # one via per terminal, on the track that the entry names
-    if {$dummy} {
-        foreach x [list $xg $xs $xd $xe] {
-            via1 $x [track_y vss $y0]
-        }
-    } else {
-        via1 $xg [track_y iref $y0]
-        via1 $xd [track_y $drain $y0]
-        via1 $xe [track_y $enable $y0]
-        lappend vias iref $xg $drain $xd $enable $xe
+    # gate and drain, each by one via onto its track
+    if {$group eq "dummy"} {
+        via1 $xg [track_y vss $y0]
+        via1 $xs [track_y vss $y0]
+        return {}
     }
-    return $vias
+    via1 $xg [track_y iref $y0]
+    via1 $xs [track_y $group $y0]
+    return [list iref $xg $group $xs]
+}
+
+# Switch bank under the array. Each group's switches sit under its bus: sources on the group's
+# line, drains on the tail or iref line, gates on a bar with the enable's port stub below.
+# Returns the port stubs as a list of net and x.
+proc cauxo_dac::switches {bus_x} {
+    variable bank
+    variable pad_y
+    variable group_line_y
+    variable drain_line_y
+    variable bar_y
+    variable switch_pitch
+    variable switch_defs
+    variable track_width
+
+    set half [expr {$track_width / 2.0}]
+    lassign $bar_y bar_low bar_high
+    set drain_xs [dict create]
+    set stubs {}
+    dict for {group entry} $bank {
+        lassign $entry enable drain widths
+        set xc [dict get $bus_x $group]
+        set count [llength $widths]
+        set source_xs {}
+        set i 0
+        foreach w $widths {
+            # generator offsets: pad top at -w/2 - 0.005, stripes at -+0.22 um
+            set xd [expr {$xc + ($i - ($count - 1) / 2.0) * $switch_pitch}]
+            set yd [expr {$pad_y + $w / 2.0 + 0.005}]
+            place [dict get $switch_defs $w] $xd $yd
+            rect metal1 [expr {$xd - 0.145}] $bar_high [expr {$xd + 0.145}] [expr {$pad_y - 0.2}]
+            lappend source_xs [expr {$xd - 0.22}]
+            dict lappend drain_xs $drain [expr {$xd + 0.22}]
+            incr i
+        }
+
+        # gate bar and the enable's stub
+        set x1 [expr {min([lindex [lsort -real $source_xs] 0] + 0.075, $xc - 0.3)}]
+        set x2 [expr {max([lindex [lsort -real $source_xs] end] + 0.365, $xc + 0.3)}]
+        rect metal1 $x1 $bar_low $x2 $bar_high
+        via1 $xc [expr {($bar_low + $bar_high) / 2.0}]
+        lappend stubs $enable [list $xc [expr {($bar_low + $bar_high) / 2.0}]]
+
+        # group line, from the bus to the sources
+        set xs [list {*}$source_xs $xc]
+        rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$group_line_y - $half}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$group_line_y + $half}]
+        foreach x $source_xs {
+            via1 $x $group_line_y
+        }
+        via2 $xc $group_line_y
+    }
+
+    # tail and iref lines across the drains, each to its bus
+    dict for {drain xs} $drain_xs {
+        set x [dict get $bus_x $drain]
+        lappend xs $x
+        rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$drain_line_y - $half}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$drain_line_y + $half}]
+        foreach x [lrange $xs 0 end-1] {
+            via1 $x $drain_line_y
+        }
+        via2 [dict get $bus_x $drain] $drain_line_y
+    }
+    lappend stubs iref [list [dict get $bus_x iref] $drain_line_y]
+    return $stubs
 }
 
 proc cauxo_dac::draw {} {
     variable order
-    variable enables
-    variable drains
+    variable groups
+    variable bank
     variable bus_column
     variable pitch_x
     variable pitch_y
@@ -219,14 +271,21 @@ proc cauxo_dac::draw {} {
     variable ring
     variable track_width
     variable slot_x
+    variable group_line_y
+    variable drain_line_y
+    variable bank_tap_y
+    variable bottom
     variable source_def
-    variable switch_def
+    variable switch_defs
 
     # A cell file of the same name on disk must not be read in, so the cell is created first.
     cellname create cauxo_core_dac
     load cauxo_core_dac
     set source_def [device_def cauxo_dac_source {w 4 l 1 nf 2 guard 0 topc 0 botc 0}]
-    set switch_def [device_def cauxo_dac_switch {w 2 l 0.15 nf 1 guard 0 topc 0 botc 1}]
+    set switch_defs [dict create]
+    foreach w {2 4 6 8} {
+        dict set switch_defs $w [device_def cauxo_dac_switch_$w [list w $w l 0.15 nf 1 guard 0 topc 0 botc 1]]
+    }
 
     set rows [llength $order]
     set columns [llength [lindex $order 0]]
@@ -237,13 +296,15 @@ proc cauxo_dac::draw {} {
         dict set bus_x $net [expr {$array_x + $column * $pitch_x + $slot_x}]
     }
 
-    # tap ring, and one tap rail under every unit row
-    tap 0 0 $ring $height
-    tap [expr {$width - $ring}] 0 $width $height
+    # tap ring round array and bank, one tap rail under every unit row, and the bank's own row
+    lassign $bank_tap_y tap_y1 tap_y2
+    tap 0 $bottom $ring $height
+    tap [expr {$width - $ring}] $bottom $width $height
     for {set row 0} {$row <= $rows} {incr row} {
         set y [expr {$row * $pitch_y}]
         tap 0 $y $width [expr {$y + $ring}] [expr {$ring + 0.1}]
     }
+    tap 0 $tap_y1 $width $tap_y2 [expr {$ring + 0.1}]
 
     # units, bottom row first
     set bus_rows [dict create]
@@ -256,18 +317,12 @@ proc cauxo_dac::draw {} {
         }
         set row_vias [dict create]
         for {set column 0} {$column < $columns} {incr column} {
-            set entry [lindex $entries $column]
-            if {$entry eq "dummy"} {
-                set enable dummy
-                set drain vss
-            } else {
-                lassign [split $entry /] enable drain
-                if {$enable ni $enables || $drain ni $drains} {
-                    error "cauxo_dac: bad entry $entry"
-                }
+            set group [lindex $entries $column]
+            if {$group ne "dummy" && $group ni $groups} {
+                error "cauxo_dac: bad entry $group"
             }
             set x0 [expr {$array_x + $column * $pitch_x}]
-            foreach {net x} [unit $x0 $y0 $enable $drain] {
+            foreach {net x} [unit $x0 $y0 $group] {
                 dict lappend row_vias $net $x
             }
         }
@@ -287,36 +342,43 @@ proc cauxo_dac::draw {} {
         }
     }
 
-    # met3 buses, tail up to a stub at the top edge and the rest down to stubs at the bottom.
-    # A net that no unit takes still gets its stub, so the port stays.
-    set ports {}
+    # met3 buses: every group's down to its line in the bank, iref down to the drain line, and
+    # tail from the drain line up to a stub at the top edge
     dict for {net x} $bus_x {
         set ys {}
         if {[dict exists $bus_rows $net]} {
             set ys [dict get $bus_rows $net]
         }
         if {$net eq "tail"} {
-            lappend ys [expr {$height - 1.0}]
-            set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.165}]
+            set y1 [expr {$drain_line_y - 0.25}]
             set y2 [expr {$height - 0.175}]
-            set stub [list [expr {$height - 0.6}] $height]
-            set stub_via [expr {$height - 0.34}]
-        } else {
-            lappend ys 1.0
-            set y1 0.175
+        } elseif {$net eq "iref"} {
+            set y1 [expr {$drain_line_y - 0.25}]
             set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.165}]
-            set stub {0 0.6}
-            set stub_via 0.34
+        } else {
+            set y1 [expr {$group_line_y - 0.25}]
+            set y2 [expr {[tcl::mathfunc::max $group_line_y {*}$ys] + 0.165}]
         }
         rect metal3 [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2
-        via2 $x $stub_via
-        lappend ports $net [list $x {*}$stub]
+    }
+    set x [dict get $bus_x tail]
+    via2 $x [expr {$height - 0.34}]
+    set ports [list tail [list $x [expr {$height - 0.6}] $height]]
+
+    # enable and iref stubs down to the bottom edge
+    set stubs {}
+    foreach {net place} [switches $bus_x] {
+        lassign $place x y
+        rect metal2 [expr {$x - 0.17}] $bottom [expr {$x + 0.17}] [expr {$y + 0.2}]
+        lappend ports $net [list $x $bottom [expr {$bottom + 0.6}]]
+        lappend stubs $net $x
     }
 
-    # vss stub on the bottom rail, between iref and vdd
+    # vss stub on the bank's tap row, between iref and the reference switch
     set x [expr {$array_x + $pitch_x}]
-    via1 $x 0.205
-    lappend ports vss [list $x 0 0.6]
+    via1 $x [expr {($tap_y1 + $tap_y2) / 2.0}]
+    lappend ports vss [list $x $bottom [expr {$bottom + 0.6}]]
+    lappend stubs vss $x
 
     # port stubs and labels
     foreach {net place} $ports {
@@ -325,12 +387,14 @@ proc cauxo_dac::draw {} {
         label $net c metal2
     }
     select clear
+    return $stubs
 }
 
+# Draws the DAC and returns its stubs on the bottom edge as a list of net and x
 proc cauxo_draw_dac {} {
     set saved_snap [snap]
     snap internal
-    cauxo_dac::draw
+    set stubs [cauxo_dac::draw]
     snap $saved_snap
-    return
+    return $stubs
 }

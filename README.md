@@ -50,27 +50,32 @@ The drawn core
 ![cauxo_core as drawn](doc/plots/core_layout.png)
 
 layout/core.tcl draws cauxo_core in Magic from the kit's device generators, with straight tracks
-and no router: the amplifier (layout/amp.tcl) sits above the DAC array (layout/dac.tcl), and the
-vcm decoupling MIM (five pieces, 2000 µm²) covers the top. The pair is one row of 16 fingers of
+and no router: the amplifier (layout/amp.tcl) sits above the DAC (layout/dac.tcl), and the vcm
+decoupling MIM (five pieces, 2000 µm²) covers the top. The pair is one row of 16 fingers of
 25/0.5 µm wired ABBA by finger pairs, with dummies at both ends and a substrate-tap ring. The mirror
-is four fingers of 20/0.5 µm, ABBA with dummies, in its own n-tap ring. The DAC is an 8 × 8 array
-of units at a 4.4 × 5.3 µm pitch, a ring of dummy units around 35 active ones. Every bit's units lie
-point-symmetric about the centre, where the reference and fine units sit. One order table in
-layout/dac.tcl names each position's enable and output, and each unit reaches the row track that
-its entry names through one via.
+is four fingers of 20/0.5 µm, ABBA with dummies, in its own n-tap ring.
 
-The core measures 47.5 × 121.7 µm, 5781.2 µm² (the area row of the core's configuration), and its
-extraction holds 694.2 fF of wiring capacitance. Both figures, zero DRC errors in Magic's full
-rules and the kit's KLayout deck, and the LVS match (79 devices and 12 ports) come from `signoff
-run signoff/core.toml` in the CI run named below. The schematic writes the DAC as 35 repeated unit
-instances, so that LVS compares the drawn units one for one.
+The DAC's current sources are an 8 × 8 array of 8/1 µm units at a 4.4 × 5.3 µm pitch, a ring of
+dummy units around 35 active ones. Every group's units lie point-symmetric about the centre, where
+the reference and fine units sit. One order table in layout/dac.tcl names the group of each
+position, and each unit's drain reaches its group's row track through one via. A bank of switches
+under the array joins each group to the tail (or, for the reference and the fine reference units,
+to iref), with 2 µm of 0.15 µm switch for every unit so that each unit sees the drop that the
+reference's own switch gives it. The switches sit outside the array because a switch in every
+unit left 35 separate mid nodes, which made the extraction, and with it every osc run, about a
+third slower.
+
+The core measures 47.5 × 133.4 µm, 6337.0 µm² (the area row of the core's configuration). Its
+area, zero DRC errors in Magic's full rules and the kit's KLayout deck, and the LVS match come
+from `signoff run signoff/core.toml` in the CI run named below. The schematic writes the DAC as 35
+repeated unit instances and the switches as drawn, so that LVS compares the drawn devices one for
+one.
 
 The benches simulate the core's own Magic extraction (layout/extract.tcl, written by `make layout`
-beside the GDS), in which parallel fingers and the shorted dummies are merged. It has the same
-694.2 fF as signoff's extraction, which sign-off accepts against the schematic, and 83 devices
-against 221, which made a stretch of the osc transient 2.4 times faster. A merged group takes one
+beside the GDS), in which parallel fingers, parallel units of a group and the shorted dummies are
+merged, 26 devices in all. Sign-off accepts it against the schematic. A merged group takes one
 mismatch draw at the size of one finger, so mismatch samples overstate the spread of the pair
-halves (eight fingers) and of the unit sources (two fingers).
+halves (eight fingers) and of the unit sources.
 
 Results
 -------
