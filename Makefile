@@ -55,9 +55,19 @@ check: build test
 	cat signoff/pending; \
 	exit $$status
 
-model digital:
+model:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
+
+# the Icarus reset test, which fails on any unknown output, then the flow and its STA
+digital:
+	rm -rf build/digital
+	mkdir -p build/digital
+	iverilog -g2012 -o build/digital/reset_test.vvp tb/reset_test.sv rtl/cauxo_search.sv
+	vvp -n build/digital/reset_test.vvp > build/digital/reset.log || { cat build/digital/reset.log; exit 1; }
+	grep -E '^(unknown output|reset_unknowns)' build/digital/reset.log
+	grep -q -x 'reset_unknowns = 0' build/digital/reset.log
+	bash flow/run.sh
 
 clean:
 	rm -rf build
