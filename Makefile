@@ -39,6 +39,26 @@ corners: build
 mc: build
 	$(SIGNOFF) sim $(CONFIG) osc det --corner tt --at vdd=1.6 --samples 30 -j $(JOBS) --out build/mc
 
+# Rneg against code at three corners, all at 1.6 V, and its plot
+# signoff sim exits 1 here because every code below 31 misses rneg_full, so its status is not used.
+# rneg_plot.py fails unless every code gave its figure.
+RNEG_CORNERS := tt:27 ss_cold:-40 ff_hot:85
+RNEG_COARSE := $(shell seq -s, 1 31)
+RNEG_FINE := $(shell seq -s, 1 28)
+
+.PHONY: rneg-curve
+rneg-curve: build
+	for point in $(RNEG_CORNERS); do \
+	  corner=$${point%%:*}; temp=$${point#*:}; \
+	  $(SIGNOFF) sim $(CONFIG) rneg --corner $$corner --samples 0 -j $(JOBS) --at vdd=1.6 --at temp=$$temp \
+	    --at code=$(RNEG_COARSE) --out build/rneg_curve/$${corner}_coarse > /dev/null; \
+	  $(SIGNOFF) sim $(CONFIG) rneg --corner $$corner --samples 0 -j $(JOBS) --at vdd=1.6 --at temp=$$temp \
+	    --at fine=1 --at code=$(RNEG_FINE) --out build/rneg_curve/$${corner}_fine > /dev/null; \
+	done; true
+	$(PYTHON) benches/rneg_plot.py --out doc/plots/rneg_code.png \
+	  $(foreach point,$(RNEG_CORNERS),$(foreach range,coarse fine,\
+	    --run $(firstword $(subst :, ,$(point)))=build/rneg_curve/$(firstword $(subst :, ,$(point)))_$(range)))
+
 # the osc bench with the crystal left out, which must end with weak high
 weak: build
 	bash benches/run_nocrystal.sh

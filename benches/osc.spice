@@ -111,6 +111,11 @@ Cw_done done 0 10f
 .option xtrtol=7
 .option num_threads=1
 
+* KLU for the transient, which took 384 CPU-seconds at tt on the extracted core against 407 with
+* Sparse. ngspice refuses .noise under KLU, so the control block turns to Sparse before the
+* analyses after the walk, and those gave the same rneg_ohm to ten digits.
+.option klu
+
 .control
 save v(vdd) v(xin) v(xout) v(clk_out) v(done) v(weak) v(fine) v(code0) v(code1) v(code2) v(code3) v(code4) i(vsup)
 
@@ -125,10 +130,13 @@ resume
 delete all
 write osc.raw v(xin) v(xout) v(clk_out) v(done) v(weak) v(fine) v(code0) v(code1) v(code2) v(code3) v(code4) i(vsup)
 
-* amplitude at the end of the run, for the noise estimate
+* amplitudes at the end of the run, for the noise estimate
 meas tran xin_top max v(xin) from=$&t_from to=$&t_end
 meas tran xin_bottom min v(xin) from=$&t_from to=$&t_end
+meas tran xout_top max v(xout) from=$&t_from to=$&t_end
+meas tran xout_bottom min v(xout) from=$&t_from to=$&t_end
 let amplitude_end = (xin_top - xin_bottom) / 2
+let amplitude_xout_end = (xout_top - xout_bottom) / 2
 
 * hold the found code and open the motional arm, leaving C0
 let top = length(time) - 1
@@ -144,6 +152,7 @@ let rm_ac_ohm = @rm[resistance]
 print rm_ac_ohm
 
 * negative resistance at the found code
+option sparse
 save all
 op
 print v(code4) v(code3) v(code2) v(code1) v(code0) v(fine) v(xip.xcore.tail) v(xin)
@@ -155,12 +164,27 @@ let zx = v(xin) - v(xout)
 let rneg_all = -real(zx)
 let rneg_ohm = rneg_all[1]
 print rneg_ohm
+let slicer_gain = abs(v(xip.xslicer.nout)[1] / zx[1])
 
-* phase-noise floor, estimated from .noise at the gate node as Sv / A^2
+* phase-noise floor, an estimate from .noise at the operating point after the walk
+* The gate's part is Sv(xin) / A_xin^2. The slicer's part is its own input noise against the slope
+* 2 pi f (A_xin + A_xout) of xin - xout at the crossing, in the same form. Its own noise is taken
+* at nout, the end of its first stage, referred back through the gain from xin - xout, less the
+* noise that xin - xout itself carries there.
 alter rrf_noise = $rf_ohm
 alter frf_noise gain = 1
 noise v(xin) Iac lin 3 15.9meg 16.1meg
+noise v(xin, xout) Iac lin 3 15.9meg 16.1meg
+noise v(xip.xslicer.nout) Iac lin 3 15.9meg 16.1meg
 let xin_noise = noise1.onoise_spectrum[1]
-let pn_floor_dbc = 10 * log10(xin_noise * xin_noise / (tran1.amplitude_end * tran1.amplitude_end))
-print pn_floor_dbc
+let network_noise = noise3.onoise_spectrum[1]
+let nout_noise = noise5.onoise_spectrum[1]
+let slicer_density = nout_noise * nout_noise / (ac1.slicer_gain * ac1.slicer_gain) - network_noise * network_noise
+let swing = tran1.amplitude_end + tran1.amplitude_xout_end
+let pn_xin = xin_noise * xin_noise / (tran1.amplitude_end * tran1.amplitude_end)
+let pn_slicer = slicer_density / (swing * swing)
+let pn_xin_dbc = 10 * log10(pn_xin)
+let pn_slicer_dbc = 10 * log10(pn_slicer)
+let pn_floor_dbc = 10 * log10(pn_xin + pn_slicer)
+print pn_xin_dbc pn_slicer_dbc pn_floor_dbc
 .endc

@@ -1,4 +1,4 @@
-* cauxo rneg: negative resistance of core and load at code 31, 16 MHz
+* cauxo rneg: negative resistance of core and load at one code, 16 MHz
 
 .include $ROOT/cells/cauxo_bias.spice
 .include $ROOT/cells/cauxo_load.spice
@@ -14,13 +14,33 @@ Rref vref_src vref 10k
 Ibias vdd ibias 10u
 Rbias vdd ibias 10Meg
 
-* code 31, coarse range, from a kit tie cell
+* code and range, from a kit tie cell
+* Each line reaches the tie cell's high or low output through 1 Ohm and the other through 1 TOhm,
+* chosen by its bit, so that a sweep of code changes no netlist line.
+.param code=31 fine=0
+.param bit0={code - 2 * floor(code / 2)}
+.param bit1={floor(code / 2) - 2 * floor(code / 4)}
+.param bit2={floor(code / 4) - 2 * floor(code / 8)}
+.param bit3={floor(code / 8) - 2 * floor(code / 16)}
+.param bit4={floor(code / 16) - 2 * floor(code / 32)}
 Xtie vss vss vdd vdd code_hi code_lo sky130_fd_sc_hd__conb_1
 Vss vss 0 0
+Rhi0 d0 code_hi {1 + 1e12 * (1 - bit0)}
+Rlo0 d0 code_lo {1 + 1e12 * bit0}
+Rhi1 d1 code_hi {1 + 1e12 * (1 - bit1)}
+Rlo1 d1 code_lo {1 + 1e12 * bit1}
+Rhi2 d2 code_hi {1 + 1e12 * (1 - bit2)}
+Rlo2 d2 code_lo {1 + 1e12 * bit2}
+Rhi3 d3 code_hi {1 + 1e12 * (1 - bit3)}
+Rlo3 d3 code_lo {1 + 1e12 * bit3}
+Rhi4 d4 code_hi {1 + 1e12 * (1 - bit4)}
+Rlo4 d4 code_lo {1 + 1e12 * bit4}
+Rhi_fine dfine code_hi {1 + 1e12 * (1 - fine)}
+Rlo_fine dfine code_lo {1 + 1e12 * fine}
 
 * the IP's blocks as in the oscillator, so that xin and xout carry every load they have there
 Xbias vdd vss ibias iref idet islc cauxo_bias
-Xcore vdd vss xin xout vcm iref code_hi code_hi code_hi code_hi code_hi code_lo cauxo_core
+Xcore vdd vss xin xout vcm iref d0 d1 d2 d3 d4 dfine cauxo_core
 Xload vss xin xout cauxo_load
 Xdet vdd vss xin vcm vref idet above cauxo_det
 Xslicer vdd vss xin xout islc clk_out cauxo_slicer
@@ -48,13 +68,35 @@ Iac xout xin dc 0 ac 1
 
 .control
 op
+
+* false operating point
+* On the redrawn core, ff_hot code 20 and ss_cold code 25 at 1.6 V still settled with xin near
+* 1e8 V. Such a point is solved again with a 1 GOhm shunt, which moved rneg by 0.4 Ohm at ff_hot
+* code 21, and a point that stays false prints no rneg_ohm.
+set shunt_ohm = 1e12
+if abs(v(xin) - v(vcm)) > 0.3
+  option rshunt=1e9
+  op
+  set shunt_ohm = 1e9
+end
+echo "rshunt_ohm = $shunt_ohm"
+
+* the code as the core's lines carry it
+let high = v(vdd) / 2
+let code_read = (v(d0) gt high) + 2 * (v(d1) gt high) + 4 * (v(d2) gt high) + 8 * (v(d3) gt high) + 16 * (v(d4) gt high)
+let fine_read = v(dfine) gt high
+print code_read fine_read
 let vxin_dc = v(xin)
 let vxout_dc = v(xout)
 let vtail_dc = v(xcore.tail)
 print vxin_dc vxout_dc vtail_dc
-ac lin 3 15.9meg 16.1meg
-let zx = v(xin) - v(xout)
-let rneg_all = -real(zx)
-let rneg_ohm = rneg_all[1]
-print rneg_ohm
+if abs(vxin_dc - v(vcm)) > 0.3
+  echo "false operating point: xin at $&vxin_dc V, so no rneg_ohm"
+else
+  ac lin 3 15.9meg 16.1meg
+  let zx = v(xin) - v(xout)
+  let rneg_all = -real(zx)
+  let rneg_ohm = rneg_all[1]
+  print rneg_ohm
+end
 .endc

@@ -249,6 +249,23 @@ def duty_pct(t, clk, level, window=None):
     return float(100.0 * np.mean(high / np.diff(rises)))
 
 
+def clock_cycles(t, clk, level, window=None):
+    """Start, period and duty in % of every whole cycle of clk in the window.
+
+    Unlike duty_pct, this keeps odd cycles, so that a clock can be read while its source changes.
+    """
+    t, clk = _signal(t, clk, "clock")
+    start, stop = _window(t, window, "clock")
+    rises = _window_crossings(t, clk, level, (start, stop), True, "clock")
+    _need_cycles(rises, "clock", start, stop)
+    falls = _window_crossings(t, clk, level, (start, stop), False, "clock")
+
+    # crossings alternate, so every whole cycle holds exactly one fall
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    periods = np.diff(rises)
+    return rises[:-1], periods, 100.0 * (falls - rises[:-1]) / periods
+
+
 # Worst case
 
 def worst(values, low=None, high=None):

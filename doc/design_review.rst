@@ -180,6 +180,21 @@ These are the faults that the reading and the runs showed, and what we did about
      - hides a wiring fault of the deliverable
      - The osc benches and the no-crystal run instantiate the IP through cells/cauxo.spice.
      - every osc row; ``make weak``
+   * - L5
+     - The pn_floor estimate was the noise of xin over its amplitude. The clock's floor also
+       holds the slicer's own input noise against the slope of xin − xout at the crossing, which
+       the estimate left out.
+     - misleads the stretch row
+     - After the walk the osc bench runs ``.noise`` at xin, across xin and xout, and at the
+       slicer's first-stage output nout, where the pair's currents meet through the mirrors. nout's
+       noise referred back through the gain from xin − xout, less the noise of xin − xout, is the
+       slicer's own input noise, 25.2 nV/√Hz at tt. A slicer alone at the same bias, driven by a
+       differential source, gave the same 25.2 nV/√Hz. Against the slope 2π·f·(A_xin + A_xout)
+       it gives −149.4 dBc/Hz, which is added in power to the gate's −170.9 dBc/Hz, so pn_floor
+       went from −170.9 to −149.4 dBc/Hz at tt and is still labelled an estimate. The bench
+       prints both parts as pn_xin_dbc and pn_slicer_dbc.
+     - pn_floor; ``signoff sim signoff/cauxo.toml osc --corner tt --at vdd=1.8 --samples 0``
+       on the redrawn core; the datasheet
    * - L6
      - On a clean clone with an empty HOME, ``make tb`` ran its simulation and then stopped for want
        of matplotlib, and ``make check`` needed pytest and scipy, which only .ci/run installed.
@@ -212,7 +227,7 @@ into.
        planted in cells/cauxo_core.spice alone no longer moves any figure.
      - breaks the faults check
      - The fault ``fine_reference_always_on`` patches both views of the core (the schematic and
-       the DAC's order table in layout/dac.tcl) and is rebuilt with ``make layout``. In a copy it
+       the switch bank's table in layout/dac.tcl) and is rebuilt with ``make layout``. In a copy it
        took rneg_full to 154.8 Ω at ss_cold, 85 C, 1.6 V, and LVS still matched.
      - the faults check of signoff/cauxo.toml (rneg_full)
    * - C2
@@ -220,26 +235,29 @@ into.
        with their own mid nodes, dummies with an inner node are compared as devices, and a
        44.7 µm MIM is beyond the generator's 30 µm.
      - core.toml cannot pass LVS
-     - The DAC is written as 35 unit instances of cauxo_core_unit, every dummy has all its
-       terminals on vss or vdd, and the vcm MIM is drawn and written as five pieces (four of
-       20.45 µm and one of 12.4 × 26.4 µm).
-     - lvs in signoff/core.toml (79 devices and 12 ports match)
+     - The DAC is written as 35 unit instances of cauxo_core_unit and its switches as drawn,
+       every dummy has all its terminals on vss or vdd, and the vcm MIM is drawn and written as
+       five pieces (four of 20.45 µm and one of 12.4 × 26.4 µm). The first drawing kept a switch
+       in every unit, which matched too. The switches later moved to a bank under the array, one
+       group a switch, so that each group's units share one drain net.
+     - lvs in signoff/core.toml
    * - C3
      - A layout fault with no build keeps the clean GDS, one built by ``make core`` fails inside
        signoff's own run, and a dropped via among parallel vias changes no connection.
      - the layout fault catches nothing
      - ``make layout`` only draws and extracts. The fault ``dac_unit_on_wrong_bit`` moves one
-       unit of bit 4 onto the d3 track, a connection with no parallel path, with
+       unit of group t4 onto the t3 track, a connection with no parallel path, with
        ``build = "make layout"``.
      - the faults check of signoff/core.toml (caught by lvs)
    * - C4
      - A model bench with a whole-circuit transient reruns three osc-length runs for its fault,
        and an extracted core slows every osc run.
      - breaks the 30-minute aim
-     - Faults stay on the rneg and logic benches. The extraction that the benches simulate merges
-       parallel fingers and the shorted dummies (83 devices, against 221 finger by finger), which
-       ran a 120 µs stretch of the osc transient 2.4 times faster. The long runs and their
-       CPU-minutes are recorded in the README.
+     - Faults stay on the rneg, model_sweep and logic benches. The extraction that the benches
+       simulate merges parallel fingers and the shorted dummies (83 devices, against 221 finger
+       by finger), which ran a 120 µs stretch of the osc transient 2.4 times faster. With the
+       switch bank each group merges too (26 devices), and the transient runs on KLU. The long
+       runs and their CPU-minutes are recorded in the README.
      - CI wall and CPU time in the README
    * - C5
      - Once cauxo.toml names the GDS, ``make tb``, ``corners`` and ``mc`` fail on a clean clone
