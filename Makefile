@@ -75,9 +75,14 @@ check: build test
 	cat signoff/pending; \
 	exit $$status
 
-model:
-	@echo "make $@: not built yet (see signoff/pending)" >&2
-	@exit 1
+# fits the model at every corner through its short bench, then the long records and their plots;
+# the records are written even when the bench's row fails
+model: build
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) model_sweep --samples 0 -j $(JOBS) --out build/model || status=1; \
+	$(PYTHON) benches/model_record.py --runs build/model/spec/model_sweep --doc doc/model.rst \
+		--plots doc/plots --merged build/model/fit.json || exit 1; \
+	exit $$status
 
 # the Icarus reset test, which fails on any unknown output, then the flow and its STA
 digital:
