@@ -159,8 +159,9 @@ Operating conditions
      - 1 MHz, 1 ns edges through 1 kΩ
 
 Before calibration the swing is larger. At code 31 in the tt run named under "When the clock is
-ready", xin swung from 0.20 to 1.55 V and xout from 0.32 to 1.72 V, so anything else tied to the
-pins must tolerate nearly the whole supply range.
+ready", xin swung from 0.20 to 1.55 V and xout from 0.32 to 1.72 V once the crystal had started,
+and before that xout sat at up to 1.8 V while the supply came up. Anything else tied to the pins
+must tolerate nearly the whole supply range.
 
 The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.6 V, −40 C, high resistors and MIM) and
 ff_hot (ff, 1.98 V, 85 C, low resistors and MIM).
@@ -168,18 +169,18 @@ ff_hot (ff, 1.98 V, 85 C, low resistors and MIM).
 Electrical characteristics
 --------------------------
 
-The table holds every row of the specification as signed off: the locked rows of
+Every row of the specification is listed as signed off: the locked rows of
 signoff/cauxo.limits.toml and signoff/core.limits.toml, and the project's own rows in
-signoff/cauxo.toml. Min and max are taken over every corner, supply, temperature and sample the row
-runs at, and typical is tt. Unless the run column says otherwise, a figure comes from the clean-clone
-CI run that the README names (``.ci/run`` on commit c18b64d, which ran ``signoff run
-signoff/core.toml`` and ``signoff run signoff/cauxo.toml``). "Extracted" means that the core was
-simulated from its Magic extraction and every other block from its schematic. A blank cell was not
-recorded in that run.
+signoff/cauxo.toml. Min and max are taken over every corner, supply, temperature and sample that
+the row runs at, and typical is tt. Every figure comes from one clean-clone CI run (``.ci/run`` on
+commit 9455690, which ran ``signoff run signoff/core.toml`` and ``signoff run signoff/cauxo.toml``,
+both ending SIGNOFF PASS). "Extracted" means that the core was simulated from its Magic extraction
+and every other block from its schematic. "Model" figures come from the envelope model fitted from
+block runs at the same corner, and "flow" figures from the routed search and OpenSTA.
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 27 9 9 9 7 11 11 10
+   :widths: 16 32 9 9 9 7 11 11
 
    * - Row
      - Parameter and conditions
@@ -189,16 +190,14 @@ recorded in that run.
      - Unit
      - Limit
      - Netlist
-     - Run
    * - rneg_full
      - −Re Z at 16 MHz, code 31; 3 corners at 1.6 and 1.98 V, −40 and 85 C
-     - 496.3
+     - 496.4
      -
-     -
+     - 767.7
      - Ω
      - ≥ 400
      - extracted
-     - CI
    * - rneg_cal
      - −Re Z at the found code, 1.6 V, 3 corners
      - 241.6
@@ -207,115 +206,102 @@ recorded in that run.
      - Ω
      - ≥ 160
      - extracted
-     - CI
    * - rneg_cal_mc
      - as rneg_cal, 10 samples at tt
-     - 254.4
+     - 257.1
      -
-     -
+     - 273.2
      - Ω
      - ≥ 160
      - extracted
-     - CI
    * - amplitude
      - gate peak after calibration, 3 corners at their own supply and at 1.6 V
-     - 358.7
-     - 365.1
-     - 374.8
+     - 358.6
+     - 365.0
+     - 374.9
      - mV
      - 300 to 450
      - extracted
-     - CI
    * - amplitude_mc
      - as amplitude, 10 samples at tt, 1.6 V
-     - 346.7
+     - 352.2
      -
-     - 376.7
+     - 373.6
      - mV
      - 300 to 450
      - extracted
-     - CI
    * - amplitude_low_esr (own)
      - as amplitude with a 20 Ω crystal, ff_hot (fine code 9)
-     - 377.8
+     - 377.6
      -
-     - 377.8
+     - 377.6
      - mV
      - 300 to 450
      - extracted
-     - CI
    * - duty
      - clk_out duty cycle, 3 corners
-     - 49.3
-     - 49.6
-     - 50.2
+     - 49.56
+     - 49.63
+     - 50.41
      - %
      - 45 to 55
      - extracted
-     - CI
    * - duty_mc (own)
      - slicer alone at the calibrated swing, 30 samples at ff_hot
-     - 48.5
+     - 48.52
      -
-     - 50.8
+     - 50.76
      - %
      - 45 to 55
      - schematic
-     - CI
    * - supply
      - IP current after calibration, tt
      -
-     - 208.8
+     - 209.0
      -
      - µA
      - ≤ 500
      - extracted
-     - CI
    * - function_typ
      - clk_out frequency after calibration, tt
      -
-     - 15.964
+     - 15.965
      -
      - MHz
      - 15.84 to 16.16
      - extracted
-     - CI
    * - function
      - as function_typ, 3 corners
      - 15.906
-     - 15.964
+     - 15.965
      - 16.030
      - MHz
      - 15.84 to 16.16
      - extracted
-     - CI
    * - startup
      - supply ramp to 300 mV of gate amplitude, Q = 100 crystal
-     - 11.3
-     - 17.4
-     - 26.3
+     - 11.4
+     - 17.5
+     - 26.4
      - µs
      - ≤ 100
      - extracted
-     - CI
    * - stability
      - envelope variation after calibration, peak to peak
-     - 0.062
+     - 0.036
      - 0.069
-     - 0.099
+     - 0.088
      - %
      - ≤ 5
      - extracted
-     - CI
    * - pn_floor (stretch)
-     - phase-noise floor, an estimate from ``.noise`` (see below)
+     - phase-noise floor of the clock, an estimate from ``.noise`` (see below)
      - −150.5
      - −149.4
      - −148.2
      - dBc/Hz
      - ≤ −140
      - extracted
-     - below
    * - det_error (reported)
      - detector trip minus (vref − vcm), untrimmed, 3 corners
      - −4.19
@@ -324,16 +310,14 @@ recorded in that run.
      - mV
      - none
      - schematic
-     - CI
    * - cmp_offset (reported)
      - spread of the trip as 3σ about the mean, 16 samples at tt
-     -
      - −9.4
      -
+     - +7.8
      - mV
      - none
      - schematic
-     - CI
    * - det_chatter (own)
      - ``above`` edges within one 8 µs dwell, 5 mV either side of the trip, 3 corners
      - 0
@@ -342,7 +326,6 @@ recorded in that run.
      - edges
      - 0
      - schematic
-     - CI
    * - logic_bench
      - failures of the self-checking search bench
      -
@@ -351,7 +334,6 @@ recorded in that run.
      -
      - 0
      - RTL
-     - CI
    * - logic_reset
      - unknown outputs after reset, Icarus
      -
@@ -360,76 +342,90 @@ recorded in that run.
      -
      - 0
      - RTL
-     - CI
    * - model_amplitude
-     - model amplitude against the transistors, 3 corners
-     - not yet run
-     -
-     -
+     - model amplitude against the transistors, Q = 100 crystal, 3 corners
+     - 0.39
+     - 0.39
+     - 3.67
      - %
      - ≤ 10
      - model
-     -
    * - model_startup (stretch)
-     - model start-up to 90% of final amplitude, full-Q crystal
-     - not yet run
-     -
-     -
+     - model start-up to 90% of final amplitude, full-Q crystal (Rm 80 Ω, Cm 7 fF), 3 corners
+     - 0.721
+     - 0.791
+     - 0.894
      - ms
      - ≤ 2
      - model
+   * - model_window (own)
+     - model amplitude after calibration, full-Q crystal, Rm 20 to 80 Ω, dwell 4096 at 1 MHz, 3 corners
+     - 340.0
      -
+     - 380.6
+     - mV
+     - 300 to 450
+     - model
    * - flow_violations
-     - routing and DRC violations of the search's flow
-     - not yet run
+     - routing, antenna and timing violations of the search's flow
      -
+     - 0
      -
      -
      - 0
      - flow
+   * - setup_slow
+     - setup slack at ss_100C_1v60, 5% derate, 16 MHz
      -
-   * - setup_slow, hold_slow
-     - setup and hold slack at ss_100C_1v60, 5% derate
-     - not yet run
-     -
-     -
-     - ns
-     - ≥ 0
-     - flow
-     -
-   * - setup_fast, hold_fast
-     - setup and hold slack at ff_n40C_1v95, 5% derate
-     - not yet run
-     -
+     - 9.393
      -
      - ns
      - ≥ 0
      - flow
+   * - hold_slow
+     - hold slack at ss_100C_1v60, 5% derate
      -
+     - 0.654
+     -
+     - ns
+     - ≥ 0
+     - flow
+   * - setup_fast
+     - setup slack at ff_n40C_1v95, 5% derate, 16 MHz
+     -
+     - 9.808
+     -
+     - ns
+     - ≥ 0
+     - flow
+   * - hold_fast
+     - hold slack at ff_n40C_1v95, 5% derate
+     -
+     - 0.168
+     -
+     - ns
+     - ≥ 0
+     - flow
    * - rneg_full (core)
      - as rneg_full, signoff/core.toml
-     - 496.3
+     - 496.4
      -
-     -
+     - 767.7
      - Ω
      - ≥ 400
      - extracted
-     - CI
    * - area (stretch)
-     - area of the drawn core
+     - area of the drawn core, 47.5 × 133.4 µm
      -
-     - 5781.2
+     - 6337.0
      -
      - µm²
      - none
      - layout
-     - CI
 
-The extracted figures of the CI run belong to the layout of commit c18b64d, whose DAC has a switch
-for every unit. The pn_floor row and the figures under "Phase-noise floor", "When the clock is
-ready" and the Rneg curve come from the redrawn core, which has one switch a bit group with the
-same ports and codes. On it the tt osc run at 1.8 V gave rneg_ohm 263.2 Ω and an amplitude of
-365.0 mV at code 10, and the same command on the earlier layout gave 263.2 Ω and 365.1 mV.
+signoff prints "schematic" as the netlist of every row of signoff/cauxo.toml, while its notes list
+only the blocks other than the core as simulated from their SPICE netlists. The core was simulated
+from its extraction in every bench, so the table says extracted.
 
 Phase-noise floor
 -----------------
@@ -442,8 +438,7 @@ is noiseless in ngspice). The slicer's part is the slicer's own input-referred n
 against the slope of xin − xout at the crossing, 2π·f·(A_xin + A_xout), in the same form. The osc
 bench prints both parts as pn_xin_dbc and pn_slicer_dbc beside pn_floor_dbc.
 
-Each corner was run at its own supply with ``signoff sim signoff/cauxo.toml osc --corner CORNER
---at vdd=VDD --samples 0 -j 1`` on the redrawn core (one switch a bit group), extracted:
+The osc runs of the CI run named above, at each corner's own supply, extracted, gave:
 
 .. list-table::
    :header-rows: 1
@@ -476,9 +471,8 @@ Each corner was run at its own supply with ``signoff sim signoff/cauxo.toml osc 
 
 The slicer sets the floor, about 21 dB above the gate's part. At tt its own input noise is
 25.2 nV/√Hz, and a slicer alone at the same bias, driven by a differential source, gives the same
-figure. The estimate takes both densities at 16 MHz and leaves out the slicer's wideband noise that
-the crossing folds down, so the real floor can be higher. The CI run named above predates the
-slicer's part, and its pn_floor of −173.0 to −169.1 dBc/Hz is the gate's part alone.
+figure (a hand run, not part of CI). The estimate takes both densities at 16 MHz and leaves out the
+slicer's wideband noise that the crossing folds down, so the real floor can be higher.
 
 Choosing dwell
 --------------
@@ -522,7 +516,7 @@ start earlier, as the walk below shows. With ``weak_crystal`` high the clock mus
 Before ``done``, clk_out already runs at the crystal's frequency. The search never stops the
 amplifier, and each step changes the tail by one code, so the amplitude moves by a few percent at a
 time and the slicer keeps squaring it. In the tt run named below, clk_out ran steadily from 17.0 µs
-after the supply ramp began, its duty stayed inside 45 to 55% from 20.7 µs on, and ``done`` rose
+after the supply ramp began, its duty stayed inside 45 to 55% from 19.6 µs on, and ``done`` rose
 at 204.5 µs, when the code stepped back up to 10 after 22 steps down.
 
 .. list-table::
@@ -533,37 +527,40 @@ at 204.5 µs, when the code stepped back up to 10 after 22 steps down.
      - Frequency
      - Duty
    * - mean of each step while the code went from 30 down to 9
-     - 15.961 to 15.967 MHz
-     - 47.7 to 51.3%
-   * - every whole cycle from 20.7 µs until ``done``
-     - periods of 60.6 to 64.5 ns
-     - 45.2 to 53.4%
+     - 15.962 to 15.967 MHz
+     - 47.8 to 51.3%
+   * - every whole cycle from 19.6 µs until ``done``
+     - periods of 61.0 to 64.5 ns while the code steps
+     - 45.1 to 53.4%
    * - after ``done`` (the osc bench's figures)
-     - 15.966 MHz
+     - 15.965 MHz
      - 49.6%
 
 No code step dropped or added a pulse. The spread of single cycles is mostly the 2 ns time step of
-the transient, because the crossings of xin − xout in the same run give periods of 62.49 to
+the transient: in a hand run of the same bench before CI (``signoff sim signoff/cauxo.toml osc
+--corner tt --at vdd=1.8 --samples 0``), the crossings of xin − xout gave periods of 62.49 to
 62.69 ns over the walk. The step at code 31 is left out of the first row because it holds the
 start-up, where the duty rises from 20% as the swing grows.
 
-These figures come from ``signoff sim signoff/cauxo.toml osc --corner tt --at vdd=1.8 --samples 0
--j 1 --out build/pn_klu_ext`` on the redrawn core (one switch a bit group), measured with
-``python3 benches/clock_ready.py --raw build/pn_klu_ext/spec/osc/tt_vdd_1.8/osc.raw --vdd 1.8``,
-which prints the clock of every step as a table.
+These figures come from the tt osc run (1.8 V) of the CI run named under "Electrical
+characteristics", measured with ``python3 benches/clock_ready.py --raw
+build/signoff/cauxo/spec/osc/tt/osc.raw --vdd 1.8``, which prints the clock of every step as a
+table.
 
 Curves
 ------
 
 .. figure:: plots/osc_tt.png
 
-   Start-up and calibration at tt on transistors: the gate voltage with its envelope, and the code
-   of the search. Made by benches/osc_plot.py (``make plots``).
+   Start-up and calibration at tt on transistors (extracted core, Q = 100 crystal, dwell 8 at
+   1 MHz): the gate voltage with its envelope, and the code of the search. Drawn by
+   benches/osc_plot.py from the tt osc run of the CI run named under "Electrical
+   characteristics". ``make plots`` draws it again from a fresh run.
 
 .. figure:: plots/rneg_code.png
 
    −Re Z of core and load at 16 MHz against code, coarse and fine, at tt, ss_cold and ff_hot, all
-   at 1.6 V, on the redrawn core, extracted. Made by the runs of ``make rneg-curve``, which sweeps
+   at 1.6 V, extracted core. Made by the runs of ``make rneg-curve``, which sweeps
    the rneg bench's ``code`` and ``fine`` parameters through ``signoff sim --at`` at each corner's
    temperature and draws the plot with benches/rneg_plot.py. Two points (ff_hot code 20 and
    ss_cold code 25, circled) first settled at a false operating point and were solved again with a
@@ -571,13 +568,16 @@ Curves
 
 .. figure:: plots/core_layout.png
 
-   The drawn core (``make core-plot``).
+   The drawn core, 47.5 × 133.4 µm (``make core-plot``): the vcm MIM at the top, the pair and
+   mirror below it, the DAC's 8 × 8 array of unit sources and, at the bottom, its switch bank.
 
 .. figure:: plots/model_startup.png
 
-   Start-up of the model with the crystal at full Q.
+   Start-up and calibration of the model with the crystal at full Q (Rm 80 Ω, Cm 7 fF, C0 3 pF,
+   dwell 4096 at 1 MHz) at the three corners, from the fits of ``make model`` (doc/model.rst names
+   its run).
 
 .. figure:: plots/model_amplitude_rm.png
 
-   Calibrated amplitude of the model against the crystal's Rm, which shows the range of Rm over
-   which the amplitude window holds.
+   Calibrated amplitude of the model against the crystal's Rm (Cm 7 fF, dwell 4096 at 1 MHz) at
+   the three corners, from the same fits. The window of 300 to 450 mV holds from 10 to 80 Ω.

@@ -37,8 +37,8 @@ First review
      - blocks the IP with a real crystal
      - The timeout is a fixed 16384 search clocks, dwell is 8 to 4096 clocks, and the osc bench's
        dwell 8 is a time-scaled stand-in for its Q = 100 crystal.
-     - logic bench cases with slow plants (dwell 64, 512, 4096) and with no crystal; model bench
-       (not built yet)
+     - logic bench cases with slow plants (dwell 64, 512, 4096) and with no crystal; the model's
+       full-Q calibration at dwell 4096 (doc/model.rst), done after 83 to 103 ms
    * - R4
      - At ss with MIM high each node carries about 15 pF, K falls to 2.25·10⁵ Ω/S and 400 Ω needs
        1.85 mS, leaving almost no margin before extraction.
@@ -69,8 +69,10 @@ First review
    * - R8
      - A model Rneg = K·I1/A without the output conductance and Rf settles 9 to 13% high.
      - blocks model_amplitude
-     - Rloss(code) is fitted from ``.ac`` of core and load at the corner.
-     - model_amplitude (not built yet)
+     - Rloss(code) is fitted from ``.ac`` of core and load at the corner. A loss held fixed at
+       large amplitude still left the model's walk three to seven codes high, so the loss scales
+       with the describing-function transconductance (doc/model.rst).
+     - model_amplitude, 0.4 to 3.7 % in CI, with the transistors' own codes
    * - R9
      - The standard pfet_01v8 mirror at ss, −40 C leaves M1's drain at 0.25 to 0.34 V and drives
        M1 into triode.
@@ -119,7 +121,7 @@ Second review
        calibrated amplitude is compared with the model's at the same corner. The shift of the mean
        of xin that the case assumes was real and larger (−50 to +74 mV on the first corner run),
        and the AC-coupled detector input now removes it from the trip.
-     - model_amplitude (not built yet, the rule stands in signoff/pending)
+     - model_amplitude: the model bench runs the osc deck and lets the circuit find its own code
    * - S3
      - A fallback walk in the control script would take the RTL out of the whole-circuit run, so a
        reversed code bus or an inverted ``above`` could ship.

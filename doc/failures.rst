@@ -107,3 +107,24 @@ CI over its time aim with the drawn core
   where it held 83, and the osc transient runs on KLU with `.noise` and the other analyses after
   the walk on Sparse. One tt osc run took 401 s of wall time with four other simulations running
   beside it, against 630 s alone before (``signoff sim`` of the osc bench at tt and 1.8 V).
+  The next clean-clone CI run, with three more whole-circuit runs for the model bench, took 36.2
+  minutes and 201 CPU-minutes. It is still over the 30-minute aim, and the README's CI time
+  section says where the rest goes.
+
+Model walk three to seven codes above the transistors
+  The first envelope model used Rneg = K·I1/A − Rloss(code), with Rloss fitted at small signal and
+  kept in full at large amplitude. Its calibrated amplitude agreed with the transistors within
+  6.3 %, but its walk stopped at coarse 13, 20 and 10 where the transistors stopped at 10, 13 and
+  8, and its own steady amplitude at the transistors' code was 20 to 25 % low (``signoff sim
+  signoff/cauxo.toml model --samples 0``). The detector sets the amplitude whatever the code, so
+  the amplitude row could not show it. A loss that scales with the describing-function
+  transconductance, Rloss·G1/gm, gives the transistors' own code at all three corners and
+  amplitude errors of 0.4 to 3.7 % in the same run.
+
+False operating point in the rneg code sweep
+  Swept over every code, the rneg bench settled with xin near 1e8 V at ff_hot code 20 and ss_cold
+  code 25 at 1.6 V in spite of the 1 TΩ shunt, and read −153 and −183 Ω. The bench now checks xin
+  against vcm after the operating point, solves a false point again with a 1 GΩ shunt (0.4 Ω of
+  change on a normal point), and prints no rneg_ohm if it stays false, so the run fails. The osc
+  bench's operating point after the walk has no such check. A false point there would give a
+  negative rneg_cal and fail its row.

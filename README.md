@@ -36,7 +36,7 @@ which is how a missing, shorted or too lossy crystal is reported.
 
 | Cell | File | Contents |
 | --- | --- | --- |
-| cauxo_core | cells/cauxo_core.spice, layout/ | NMOS pair (lvt, W/L = 400), PMOS lvt mirror, tail DAC of 35 unit cells (31 of 10 µA, the reference and three fine reference units), vcm decoupling; drawn |
+| cauxo_core | cells/cauxo_core.spice, layout/ | NMOS pair (lvt, W/L = 400), PMOS lvt mirror, tail DAC of 35 unit sources (31 of 10 µA, the reference and three fine reference units) and a bank of group switches, vcm decoupling; drawn |
 | cauxo_load | cells/cauxo_load.spice | Rf of about 1 MΩ (xhigh_po), C1 and C2 of 12 pF (MIM) |
 | cauxo_bias | cells/cauxo_bias.spice | mirrors of the 10 µA bench current |
 | cauxo_det | cells/cauxo_det.spice | AC-coupled weak-inversion peak detector, filtered 7/8 comparison, hysteresis |
@@ -80,63 +80,80 @@ halves (eight fingers) and of the unit sources.
 Results
 -------
 
-All figures below come from one `.ci/run` on a clean clone of commit c18b64d with an empty HOME on
+All figures below come from one `.ci/run` on a clean clone of commit 9455690 with an empty HOME on
 8 cores, which ran `signoff run signoff/core.toml -j 8` and `signoff run signoff/cauxo.toml -j 8`.
-The core is simulated from its extraction in both configurations (marked extracted). The other
-blocks stay schematic, with kit transistors, junction areas and estimated wire loads. The corners
-are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, −40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R
-and C). Mismatch rows use fixed-seed samples at tt, or at ff_hot for duty_mc.
+Both ended SIGNOFF PASS. signoff/pending then held only the datasheet, which is written from this
+run, and the list is now empty. The core is simulated from its extraction in both configurations (marked
+extracted), the other blocks from their schematics, with kit transistors, junction areas and
+estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, −40 C, high R and C)
+and ff_hot (ff, 1.98 V, 85 C, low R and C). Mismatch rows use fixed-seed samples at tt, or at
+ff_hot for duty_mc. doc/datasheet.rst gives the same figures with their conditions.
 
 | Row | Specification | tt | ss_cold | ff_hot | Worst (where) |
 | --- | --- | --- | --- | --- | --- |
-| rneg_full, −Re Z at code 31, extracted core | ≥ 400 Ω | | | | 496.3 Ω (ss, 85 C, 1.6 V; 12 points of process, temperature and supply, in both configurations) |
+| rneg_full, −Re Z at code 31, extracted core | ≥ 400 Ω | | | | 496.4 Ω (ss, 85 C, 1.6 V; 12 points of process, temperature and supply, in both configurations) |
 | rneg_cal, −Re Z at the found code, 1.6 V | ≥ 160 Ω | 273.4 Ω | 300.2 Ω | 241.6 Ω | 241.6 Ω (ff_hot) |
-| rneg_cal_mc | ≥ 160 Ω | | | | 254.4 Ω (10 samples, tt, 1.6 V) |
-| amplitude, gate peak after calibration | 300 to 450 mV | 365.1 mV | 369.5 mV | 358.7 mV | 358.7 to 374.8 mV over the 6 corner points |
-| amplitude_mc | 300 to 450 mV | | | | 346.7 to 376.7 mV (10 samples, tt, 1.6 V) |
-| amplitude_low_esr, 20 Ω crystal (own row) | 300 to 450 mV | | | 377.8 mV (fine code 9) | |
-| duty | 45 to 55 % | 49.6 % | 50.2 % | 49.3 % | 49.3 % (ff_hot) |
+| rneg_cal_mc | ≥ 160 Ω | | | | 257.1 Ω (10 samples, tt, 1.6 V) |
+| amplitude, gate peak after calibration | 300 to 450 mV | 365.0 mV | 369.6 mV | 358.6 mV | 358.6 to 374.9 mV over the 6 corner points |
+| amplitude_mc | 300 to 450 mV | | | | 352.2 to 373.6 mV (10 samples, tt, 1.6 V) |
+| amplitude_low_esr, 20 Ω crystal (own row) | 300 to 450 mV | | | 377.6 mV (fine code 9) | |
+| duty | 45 to 55 % | 49.6 % | 50.4 % | 49.6 % | 50.4 % (ss_cold) |
 | duty_mc, slicer alone (own row) | 45 to 55 % | | | 48.5 to 50.8 % | 30 samples at ff_hot |
-| supply, IP current | ≤ 500 µA at tt | 208.8 µA | | | |
-| function_typ, function | 15.84 to 16.16 MHz | 15.964 MHz | 15.906 MHz | 16.030 MHz | |
-| startup, to 300 mV of gate amplitude | ≤ 100 µs | 17.4 µs | 26.3 µs | 11.3 µs | 26.3 µs (ss_cold) |
-| stability, envelope variation | ≤ 5 % | 0.069 % | 0.062 % | 0.099 % | |
-| found code | | 10 | 13 | 8 | 9 to 13 at 1.6 V |
-| pn_floor, estimate from `.noise` with Rf's noise (stretch) | ≤ −140 dBc/Hz | −170.9 | −173.0 | −169.1 | |
+| supply, IP current | ≤ 500 µA at tt | 209.0 µA | | | |
+| function_typ, function | 15.84 to 16.16 MHz | 15.965 MHz | 15.906 MHz | 16.030 MHz | |
+| startup, to 300 mV of gate amplitude | ≤ 100 µs | 17.5 µs | 26.4 µs | 11.4 µs | 26.4 µs (ss_cold) |
+| stability, envelope variation | ≤ 5 % | 0.069 % | 0.036 % | 0.088 % | |
+| found code | | 10 | 13 | 8 | 9 to 13 at 1.6 V, 10 or 11 in the samples |
+| model_amplitude, model against transistors | within 10 % | 0.4 % | 1.4 % | 3.7 % | 3.7 % (ff_hot); the model finds the transistors' own code at every corner |
+| model_startup, full-Q crystal, model (stretch) | ≤ 2 ms | 0.79 ms | 0.89 ms | 0.72 ms | |
+| model_window, Rm 20 to 80 Ω, model (own row) | 300 to 450 mV | 343.1 to 380.6 mV | | | 340.0 to 380.6 mV over 3 corners |
+| pn_floor, estimate from `.noise` with Rf's and the slicer's noise (stretch) | ≤ −140 dBc/Hz | −149.4 | −150.5 | −148.2 | |
 | det_error, trip minus (vref − vcm), schematic | reported | −1.46 mV | +1.15 mV | −4.19 mV | |
-| cmp_offset, 3σ of 16 samples, schematic | reported | −9.4 mV | | | |
+| cmp_offset, 3σ of 16 samples, schematic | reported | −9.4 / +7.8 mV | | | |
 | det_chatter, `above` edges near the trip (own row) | 0 | 0 | 0 | 0 | |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | 0, 0 | | | |
-| area of the drawn core (stretch) | reported | 5781.2 µm² | | | |
-| model_amplitude | within 10 % | not built | | | listed in signoff/pending |
-| flow rows | no violation, no negative slack | not built | | | listed in signoff/pending |
+| flow_violations; setup and hold slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate, 16 MHz | 0; ≥ 0 ns | 0; setup 9.393 and 9.808 ns, hold 0.654 and 0.168 ns | | | |
+| area of the drawn core (stretch) | reported | 6337.0 µm² | | | |
 
-signoff/core.toml ended SIGNOFF PASS: zero DRC errors, the LVS match, rneg_full met at all 12
-points on the extracted core, and the planted layout fault caught (one unit of bit 4 on the d3
-track, reported by LVS). signoff/cauxo.toml ended SIGNOFF OPEN, with model_amplitude and the five
-flow rows failing and listed in signoff/pending. Its two planted faults were caught: the fine
-reference units enabled from vdd in both views of the core take rneg_full to 155 Ω, and a fine
-range entered one code late fails the logic bench.
+signoff/core.toml ended SIGNOFF PASS: zero DRC errors, the LVS match, 601.1 fF of wiring in the
+extraction, rneg_full met at all 12 points on the extracted core, and the planted layout fault
+caught (one unit of group t4 on the t3 track, reported by LVS). signoff/cauxo.toml ended SIGNOFF
+PASS with its three planted faults caught: the fine reference switch enabled from vdd in both views
+of the core takes rneg_full below 400 Ω, a fine range entered one code late fails the logic bench,
+and the detector's xin device written ten times too wide moves the trip, which the model carries
+into model_window (255.7 to 283.3 mV at ff_hot in a copy by hand). signoff prints "schematic" as
+the netlist of the rows of signoff/cauxo.toml, while its notes list only the blocks other than the
+core as simulated from their schematics. The core was simulated from its extraction there.
 
 The osc bench uses a time-scaled crystal with Q = 100 (Rm 80 Ω, Lm 85.8 µH, Cm 1.3 pF, C0 3 pF)
 so that a dwell of 8 search clocks is long enough for the envelope to settle. The phase-noise floor
 is an estimate from `.noise` at the operating point after the walk, because ngspice has no periodic
 noise analysis. It holds the thermal noise of Rf from a linear resistor of its value, since the
-kit's poly resistor is noiseless in ngspice, and not yet the slicer's own input noise.
+kit's poly resistor is noiseless in ngspice, and the slicer's own input noise against the slope of
+xin − xout at the crossing, which sets the floor about 21 dB above the gate's part.
+
+The envelope model (cauxo/model.py, doc/model.rst) takes every parameter from block runs at the
+corner. Its loss term scales with the amplifier's describing-function transconductance: with a
+fixed loss per code the model agreed within 6.3 % on amplitude but stopped three to seven codes
+above the transistors, and with the scaled loss it stops at the transistors' own code at all three
+corners (`signoff sim signoff/cauxo.toml model --samples 0`, before and after the change).
+
+The search goes through the stock OpenROAD flow on sky130_fd_sc_hd (flow/run.sh): 162 logic cells
+on a 64.3 × 64.3 µm die, routed with no DRC or antenna violation, then OpenSTA on the routed netlist
+and parasitics at the two Liberty corners. The worst setup path is the 10 ns bound on the
+asynchronous `above` into the synchroniser, and the worst hold path is the synchroniser's own.
 
 Each block's shortest bench was also run once outside CI at the crossings of the corners (the other
 ends of supply and temperature at each process, and passives against transistors, with the
 resistors' temperature coefficient applied by hand). Every row held there after the slicer was
-mended. doc/crossings.rst holds each case with its command and figures, all on the schematic.
+mended. doc/crossings.rst holds each case with its command and figures, all on the schematic, and
+was not run again on the drawn core.
 
-doc/plots/osc_tt.png shows the tt walk on the extracted core, from `signoff sim signoff/cauxo.toml
-osc --corner tt --at vdd=1.8` before the osc benches went through cells/cauxo.spice (the same
-circuit).
-
-These records predate the drawn core and the slicer change, and were not run again: with the
-crystal taken out (`make weak`, tt, schematic) the search raised `weak` 16384 search clocks after
-reset, and `make mc` (30 samples at tt and 1.6 V, schematic) gave a calibrated amplitude of 346.0
-to 379.0 mV and a comparator offset of −9.1 mV at 3σ.
+Records outside CI, on the present design: with the crystal taken out (`make weak`, tt, schematic
+core) the search raised `weak` at 16.39 ms, 16384 search clocks after reset, with the code at 31
+and `done` low. `make model` wrote doc/model.rst and its plots. `make mc` (30 samples at tt and
+1.6 V) was last run on the schematic before the drawn core, where it gave a calibrated amplitude of
+346.0 to 379.0 mV and a comparator offset of −9.1 mV at 3σ, and was not run again.
 
 Usage
 -----
@@ -158,10 +175,13 @@ numpy, scipy, pytest and matplotlib into build/venv, which the Makefile puts fir
 | `make mc` | the osc and det benches with 30 mismatch samples at tt and 1.6 V |
 | `make weak` | the osc bench with the crystal taken out, which must end with `weak` high |
 | `make plots`, `make core-plot` | refresh doc/plots/osc_tt.png and doc/plots/core_layout.png |
-| `make model`, `make digital` | stop with a message, because the model and the flow are not built yet |
+| `make rneg-curve` | −Re Z against code at three corners and 1.6 V, and doc/plots/rneg_code.png |
+| `make model` | fits the model at every corner (the model_sweep bench), then its long records: doc/model.rst and its two plots |
+| `make digital` | the Icarus reset test, then the stock OpenROAD flow on sky130_fd_sc_hd and STA at the slow and fast corners (flow/run.sh) |
 
 The project needs these tools on the PATH: ngspice (with d_cosim and vlnggen), Verilator, Icarus
-Verilog, Yosys, Magic, Netgen, KLayout, and `signoff`, the sign-off command of this machine.
+Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD and OpenSTA (`sta`), OpenROAD-flow-scripts in
+$FLOW_HOME, and `signoff`, the sign-off command of this machine.
 `signoff run` runs every bench at every corner and mismatch sample that the specification names,
 holds each figure to its row, and for the drawn core runs DRC, LVS and extraction. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on
@@ -171,28 +191,36 @@ reason.
 CI time
 -------
 
-The clean-clone `.ci/run` named under Results took 62.0 minutes of wall time and 345 CPU-minutes on
-8 cores (`/usr/bin/time` around it), against the aim of 30 minutes. Of that, the 17 osc-length runs
-(16 of the osc bench and one of osc_lowr) took 325 CPU-minutes, 19 minutes each on average while
-eight ran together, and osc_lowr, the longest walk, ran last on its own for 21 minutes. The 19 det
-runs took 13 minutes, the 30 slicer runs 5, and the 12 rneg runs 20 seconds in all. The planted
-faults rerun only rneg and the logic bench, so they add under a minute.
+The clean-clone `.ci/run` named under Results took 36.2 minutes of wall time and 200.8 CPU-minutes
+on 8 cores (`/usr/bin/time -v` around it: 11,980 s user and 66 s system), against the aim of 30
+minutes and about 180 CPU-minutes. Setup, drawing, extraction and the 160 pytest cases took under
+two minutes, signoff/core.toml a few seconds, the specification rows of signoff/cauxo.toml 32.2
+minutes and its three planted faults 2.9 minutes.
 
-The extracted core made every osc run slower. Its extraction holds 70 DAC devices, because each
-of the 35 units keeps its own mid node between switch and source, where the schematic before the
-layout merged each bit into one switch and one source. One tt osc run on the extracted core, alone
-on the machine after CI, took 10.5 CPU-minutes (`signoff sim signoff/cauxo.toml osc --corner tt
---at vdd=1.8 --samples 0 -j 1` on the clean clone, 630 s under `/usr/bin/time`). On a machine of
-2 cores the osc runs alone would then come near 90 minutes, so CI is at risk of its 120-minute
-stop there.
+Twenty runs hold a whole-circuit transient: 16 of the osc bench (the three corners, the three
+corners again at 1.6 V, of which ss_cold repeats its own corner, and 10 mismatch samples), one of
+osc_lowr and three of the model bench. Together they took 172 minutes of run time while up to
+eight ran at once, 7.7 to 9.7 minutes each, and osc_lowr 13.1 minutes, because its fine-range walk
+has more steps. signoff starts the benches in the order of the rows that name them, locked rows
+first, so the osc runs fill the first two rounds and osc_lowr and the model runs finish last, with
+fewer than eight runs beside them. Listing the long benches first in signoff/cauxo.toml did not
+change that order. A second clean-clone run with that listing (commit 800b272) took 36.3 minutes
+and 205 CPU-minutes, with both configurations at SIGNOFF PASS and every figure within 0.01 of the
+first run's, so the listing was reverted and the code is that of commit 9455690 again.
 
-Two remedies were measured on a 120 µs stretch of the tt osc transient, three runs side by side:
-the extraction as simulated now took 176 CPU-seconds, the same netlist with each bit group's mid
-nodes tied (so that a group merges into one switch and one source, 32 devices in the core) 133,
-and that one with ngspice's KLU solver in place of Sparse 120. The first needs the DAC drawn with
-one switch per bit group, or its mid nodes joined, and the second needs the `.noise` run moved back
-to Sparse, which KLU breaks. Neither is done yet, and together they would still leave CI above 30
-minutes on 8 cores.
+The previous landing's CI took 62.0 minutes and 345 CPU-minutes with 17 such runs. Two changes
+brought it down. The DAC's switches moved out of the units into a bank under the array, which cut
+the core's extraction from 83 to 26 devices and one tt osc run from 630 to 384 CPU-seconds, and
+the osc transient now runs on ngspice's KLU solver, with the `.op`, `.ac` and `.noise` after the
+walk back on Sparse, which KLU breaks. KLU alone saved about 6 % (384 against 407 CPU-seconds at
+tt on the extracted core, the same rneg_ohm and pn_floor to four digits).
+
+What is left over the aim is the length of the transient itself. With the Q = 100 crystal a step of
+the walk must last four envelope time constants, 8 µs, and a walk from code 31 takes about 22
+steps, so a run covers about 230 µs of a 16 MHz oscillation at a 2 ns step. A 4 ns maximum step
+saved only 12 % in a trial and coarsens the amplitude and duty measurements, so it was not taken.
+On a machine of 2 cores the twenty whole-circuit runs, at the 6.4 to 9.7 minutes each measured
+alone and in CI, would take 65 to 95 minutes, inside the 120-minute stop but with little room.
 
 Layout
 ------
@@ -203,9 +231,10 @@ Layout
 | rtl/ | cauxo_search.sv |
 | tb/ | the d_cosim wrapper and the logic bench |
 | benches/ | ngspice decks and their post scripts |
-| cauxo/ | raw-file reader and measurements (Python) |
+| cauxo/ | raw-file reader, measurements and the envelope model (Python) |
 | layout/ | Magic scripts of the drawn core, its extraction and picture |
+| flow/ | OpenROAD-flow-scripts configuration of the search, its SDC, and the script that runs the flow and STA |
 | tools/ | set-up script shared by the Makefile and CI |
 | tests/ | pytest cases and planted faults |
 | signoff/ | configuration, locked limits and pending list |
-| doc/ | design review, failures, crossings of the corners, plots |
+| doc/ | datasheet, model record, design review, failures, crossings of the corners, plots |
