@@ -4,18 +4,20 @@
 from __future__ import annotations
 
 import argparse
-import math
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from cauxo.post import read_figures  # noqa: E402
 
 COARSE_CODES = range(1, 32)
 FINE_CODES = range(1, 29)
 COARSE_UNIT_UA = 10.0
 FINE_UNIT_UA = 2.5
 DECK_SHUNT_OHM = 1e12
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 HEADER = re.compile(r"^\* run at (\w+), ([0-9.]+) V, (-?[0-9.]+) C")
 CORE = re.compile(r"^\.subckt cauxo_core\b(.*?)^\.ends", re.MULTILINE | re.DOTALL | re.IGNORECASE)
 
@@ -45,25 +47,6 @@ class Point:
         return self.code * (FINE_UNIT_UA if self.fine else COARSE_UNIT_UA)
 
 
-def read_figures(log: Path) -> dict[str, float]:
-    figures = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise RnegRunError(f"{log}: {name} reads {text!r}, not a number") from None
-        if not math.isfinite(value):
-            raise RnegRunError(f"{log}: {name} is {text}")
-        if name in figures:
-            raise RnegRunError(f"{log}: {name} is printed twice")
-        figures[name] = value
-    return figures
-
-
 def core_view(cells: Path) -> str:
     """extracted or schematic, from the core's subcircuit in a run's cells.spice."""
     match = CORE.search(cells.read_text())
@@ -84,7 +67,7 @@ def read_run(folder: Path, corner: str) -> Point:
     if not match:
         raise RnegRunError(f"{deck}: title line {title[:1]!r} names no supply and temperature")
 
-    figures = read_figures(log)
+    figures = read_figures(log, RnegRunError)
     missing = [name for name in ("code_read", "fine_read", "rshunt_ohm", "rneg_ohm") if name not in figures]
     if missing:
         raise RnegRunError(f"{log}: no {', '.join(missing)}")

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model
+from .post import read_figures
 from .rawfile import read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,7 +34,6 @@ NODE_CODE = (0, 10)
 OPERATING_WINDOW = 0.2
 
 CODE_LINES = 6
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 
 
@@ -92,24 +92,12 @@ def run_ngspice(deck: str, folder: Path, name: str) -> Path:
     return log_path
 
 
-def printed_figures(log_path: Path) -> dict[str, float]:
-    values = {}
-    for line in Path(log_path).read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return values
-
-
 # Detector
 
 def trip_amplitude(corner: Corner) -> tuple[float, Path]:
     """Falling trip of the detector by the det bench's method, in V of xin fundamental."""
     log = run_ngspice(compose(TRIP_DECK, corner), corner.folder, "model_det")
-    figures = printed_figures(log)
+    figures = read_figures(log, BlockRunError)
     if "trip_mv" not in figures:
         raise BlockRunError(f"{log} prints no trip_mv")
     return figures["trip_mv"] / 1000.0, log

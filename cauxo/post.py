@@ -1,11 +1,37 @@
 """Command line of the benches' post scripts: raw file and supply from arguments or signoff."""
 
 import argparse
+import math
 import os
+import re
 import sys
+from pathlib import Path
 
 from cauxo.measure import MeasureError
 from cauxo.rawfile import RawFileError
+
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+def read_figures(log, error=ValueError) -> dict[str, float]:
+    """Figures that a run printed as "name = number"; a garbled or repeated one raises error."""
+    log = Path(log)
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise error(f"{log}: {name} reads {text!r}, not a number") from None
+        if not math.isfinite(value):
+            raise error(f"{log}: {name} is {text}")
+        if name in figures:
+            raise error(f"{log}: {name} is printed twice")
+        figures[name] = value
+    return figures
 
 
 def run(description, name, raw_name, figures, format_figures, errors=(), argv=None):

@@ -107,21 +107,16 @@ def test_code_run_twice_fails(tmp_path):
         rneg_plot.collect([("tt", tmp_path / "coarse"), ("tt", tmp_path / "again")])
 
 
-def test_run_without_figure_fails(tmp_path):
+@pytest.mark.parametrize("line, into, missing", [
+    ("rneg_ohm", "vtail_dc", "rneg_ohm"),
+    ("rshunt_ohm = 1e12\n", "", "rshunt_ohm"),
+])
+def test_run_without_figure_fails(tmp_path, line, into, missing):
     folder = tmp_path / "run"
     _write_run(folder, 5, 0, "1.0e+02")
     log = folder / "run.log"
-    log.write_text(log.read_text().replace("rneg_ohm", "vtail_dc"))
-    with pytest.raises(RnegRunError, match="no rneg_ohm"):
-        rneg_plot.read_run(folder, "tt")
-
-
-def test_run_without_shunt_fails(tmp_path):
-    folder = tmp_path / "run"
-    _write_run(folder, 5, 0, "1.0e+02")
-    log = folder / "run.log"
-    log.write_text(log.read_text().replace("rshunt_ohm = 1e12\n", ""))
-    with pytest.raises(RnegRunError, match="no rshunt_ohm"):
+    log.write_text(log.read_text().replace(line, into))
+    with pytest.raises(RnegRunError, match=f"no {missing}"):
         rneg_plot.read_run(folder, "tt")
 
 
