@@ -59,6 +59,22 @@ rneg-curve: build
 	  $(foreach point,$(RNEG_CORNERS),$(foreach range,coarse fine,\
 	    --run $(firstword $(subst :, ,$(point)))=build/rneg_curve/$(firstword $(subst :, ,$(point)))_$(range)))
 
+# Rneg at code 31 against the crystal's C0, at the worst point of rneg_full (ss, high R and C,
+# 85 C, 1.6 V) and at tt, and the largest Rm with a margin of five for each C0
+# signoff sim exits 1 where a large C0 misses rneg_full, so its status is not used; crystal_table.py
+# fails unless every C0 gave its figure.
+CRYSTAL_C0 := 1,2,3,4,5,6,7
+
+.PHONY: crystal
+crystal: build
+	$(SIGNOFF) sim $(CONFIG) rneg --corner ss_cold --samples 0 -j $(JOBS) --at vdd=1.6 --at temp=85 \
+	  --at c0_pf=$(CRYSTAL_C0) --out build/crystal/worst > /dev/null; \
+	$(SIGNOFF) sim $(CONFIG) rneg --corner tt --samples 0 -j $(JOBS) --at vdd=1.8 --at temp=27 \
+	  --at c0_pf=$(CRYSTAL_C0) --out build/crystal/tt > /dev/null; true
+	$(PYTHON) benches/crystal_table.py --worst build/crystal/worst --typical build/crystal/tt \
+	  --c0 $(CRYSTAL_C0) > build/crystal/table.rst || { rm -f build/crystal/table.rst; exit 1; }
+	cat build/crystal/table.rst
+
 # the osc bench with the crystal left out, which must end with weak high
 weak: build
 	bash benches/run_nocrystal.sh

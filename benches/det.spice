@@ -4,7 +4,7 @@ cauxo detector threshold and settling near the trip
 Vdd vdd 0 {vdd}
 Ibias vdd nbias 10u
 Rbias vdd nbias 10meg
-Xbias vdd 0 nbias iref idet islc cauxo_bias
+Xbias vdd 0 nbias vdd 0 iref idet islc cauxo_bias
 Rref_load iref 0 50k
 Rslc_load islc 0 50k
 Vcm_src vcm_src 0 0.9
@@ -27,7 +27,7 @@ Cxin xin 0 13.8p
 * detector and its load
 Vdet_supply vdd vdd_det 0
 Vdet_bias idet ib_det 0
-Xdet vdd_det 0 xin vcm vref ib_det above cauxo_det
+Xdet vdd_det 0 xin vcm vref ib_det vdd 0 above cauxo_det
 Xload above 0 0 vdd vdd load_out sky130_fd_sc_hd__buf_1
 
 * fundamental of xin at the pin

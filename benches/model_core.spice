@@ -32,7 +32,7 @@ Rlo5 dfine code_lo 1
 * The ramp is a transient at 1 V/ms, which stands in for a .dc and differs from one by 0.3 uA in
 * 330 uA at tt. signoff runs ngspice in its HSPICE-compatible mode, where a .dc of this circuit fell
 * into gmin stepping at about one point in five and ran ten times longer than the ramp.
-Xbias vdd vss ibias iref idet islc cauxo_bias
+Xbias vdd vss ibias code_hi code_lo iref idet islc cauxo_bias
 Rdet_load idet 0 50k
 Rslc_load islc 0 50k
 Xcore vdd vss xin_sweep xout_sweep vcm iref d0 d1 d2 d3 d4 dfine cauxo_core

@@ -9,7 +9,7 @@ cauxo model trip: detector threshold over a wide range of amplitude, by the det 
 Vdd vdd 0 {vdd}
 Ibias vdd nbias 10u
 Rbias vdd nbias 10meg
-Xbias vdd 0 nbias iref idet islc cauxo_bias
+Xbias vdd 0 nbias vdd 0 iref idet islc cauxo_bias
 Rref_load iref 0 50k
 Rslc_load islc 0 50k
 Vcm_src vcm_src 0 0.9
@@ -27,7 +27,7 @@ Rxin xin_src xin 200
 Cxin xin 0 13.8p
 
 * detector and its load
-Xdet vdd 0 xin vcm vref idet above cauxo_det
+Xdet vdd 0 xin vcm vref idet vdd 0 above cauxo_det
 Xload above 0 0 vdd vdd load_out sky130_fd_sc_hd__buf_1
 
 * fundamental of xin at the pin

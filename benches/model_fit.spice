@@ -31,11 +31,11 @@ Rhi5 dfine code_hi 1e12
 Rlo5 dfine code_lo 1
 
 * small-signal network, as in the rneg bench: every block on xin and xout, pins and C0, no motional arm
-Xbias vdd vss ibias iref idet islc cauxo_bias
+Xbias vdd vss ibias code_hi code_lo iref idet islc cauxo_bias
 Xcore vdd vss xin xout vcm iref d0 d1 d2 d3 d4 dfine cauxo_core
 Xload vss xin xout cauxo_load
-Xdet vdd vss xin vcm vref idet above cauxo_det
-Xslicer vdd vss xin xout islc clk_out cauxo_slicer
+Xdet vdd vss xin vcm vref idet code_hi code_lo above cauxo_det
+Xslicer vdd vss xin xout vcm islc code_hi code_lo clk_out cauxo_slicer
 Xabove_load above vss vss vdd vdd above_buffered sky130_fd_sc_hd__buf_1
 Xclk_load clk_out vss vss vdd vdd clk_buffered sky130_fd_sc_hd__buf_1
 Cw_above_buffered above_buffered 0 5f
@@ -51,13 +51,13 @@ Vcm_node vcm_node_src 0 0.9
 Rcm_node vcm_node_src vcm_node 10k
 Vref_node vref_node_src 0 1.245
 Rref_node vref_node_src vref_node 10k
-Xbias_node vdd vss ibias_node iref_node idet_node islc_node cauxo_bias
+Xbias_node vdd vss ibias_node code_hi code_lo iref_node idet_node islc_node cauxo_bias
 Ibias_node vdd ibias_node 10u
 Rbias_node vdd ibias_node 10Meg
 Xcore_node vdd vss xin_node xout_node vcm_node iref_node d0 d1 d2 d3 d4 dfine cauxo_core
 Xload_node vss xin_node xout_node cauxo_load
-Xdet_node vdd vss xin_node vcm_node vref_node idet_node above_node cauxo_det
-Xslicer_node vdd vss xin_node xout_node islc_node clk_node cauxo_slicer
+Xdet_node vdd vss xin_node vcm_node vref_node idet_node code_hi code_lo above_node cauxo_det
+Xslicer_node vdd vss xin_node xout_node vcm_node islc_node code_hi code_lo clk_node cauxo_slicer
 Xabove_node above_node vss vss vdd vdd above_node_buffered sky130_fd_sc_hd__buf_1
 Xclk_node clk_node vss vss vdd vdd clk_node_buffered sky130_fd_sc_hd__buf_1
 Vxin_node xin_node 0 dc 0.9 ac 0

@@ -19,6 +19,7 @@ SEARCH_CLOCK = 1e6
 DWELL = 3
 FULL_Q_CM = 7e-15
 STARTUP_RM = 80.0
+RISEN_RM = 1.5 * STARTUP_RM
 SWEEP_RM = [10.0 + 5.0 * step for step in range(15)]
 WINDOW = (0.300, 0.450)
 CODES_SHOWN = [(0, 31), (0, 20), (0, 12), (0, 10), (0, 8), (1, 28), (1, 14), (1, 4)]
@@ -42,10 +43,14 @@ def gather(runs: Path, merged: Path):
 
 
 def records(fits):
-    startup, sweep = {}, {}
+    startup, sweep, modes = {}, {}, {}
     for corner, fit in fits.items():
         calibration = model.calibrate(fit, model.Crystal.from_cm(STARTUP_RM, FULL_Q_CM), DWELL, SEARCH_CLOCK)
         startup[corner] = calibration
+        warm = model.calibrate(fit, model.Crystal.from_cm(STARTUP_RM, FULL_Q_CM), DWELL, SEARCH_CLOCK,
+                               warm=(calibration.code, calibration.fine))
+        risen, done_low = model.recalibrate(fit, calibration, model.Crystal.from_cm(RISEN_RM, FULL_Q_CM))
+        modes[corner] = {"cold": calibration, "warm": warm, "risen": risen, "done_low": done_low}
         rows = []
         for rm in SWEEP_RM:
             run = model.calibrate(fit, model.Crystal.from_cm(rm, FULL_Q_CM), DWELL, SEARCH_CLOCK)
@@ -53,7 +58,7 @@ def records(fits):
             rows.append({"rm": rm, "done": run.done, "weak": run.weak, "code": run.code, "fine": run.fine,
                          "amplitude": run.amplitude, "margin": margin, "done_time": run.done_time})
         sweep[corner] = rows
-    return startup, sweep
+    return startup, sweep, modes
 
 
 # Plots
@@ -123,7 +128,32 @@ def compare_rows(compare_root: Path):
     return rows, missing
 
 
-def document(fits, startup, sweep, compare_root):
+def in_window(run) -> bool:
+    return run.done and not run.weak and WINDOW[0] <= run.amplitude <= WINDOW[1]
+
+
+def modes_section(modes):
+    rows = []
+    for corner, item in modes.items():
+        cold, warm, risen = item["cold"], item["warm"], item["risen"]
+        rows.append([corner, f"{cold.done_time * 1e3:.2f}", f"{warm.done_time * 1e3:.2f}",
+                     code_name(warm.fine, warm.code), f"{warm.amplitude * 1e3:.1f}"])
+    parts = [table(["Corner", "Cold done (ms)", "Warm done (ms)", "Warm code", "Amplitude (mV)"], rows),
+             TEXT_RISEN]
+    rows = []
+    for corner, item in modes.items():
+        cold, risen = item["cold"], item["risen"]
+        found = code_name(risen.fine, risen.code) if risen.done and not risen.weak else "weak"
+        rows.append([corner, code_name(cold.fine, cold.code), found,
+                     f"{risen.amplitude * 1e3:.1f}" if risen.done else "none",
+                     f"{(risen.done_time - cold.done_time) * 1e3:.1f}" if risen.done else "none",
+                     f"{item['done_low'] * 1e3:.2f}", "yes" if in_window(risen) else "no"])
+    parts.append(table(["Corner", "Code at 80 Ohm", "Code at 120 Ohm", "Amplitude (mV)",
+                        "Change to done (ms)", "done low (ms)", "Window"], rows))
+    return parts
+
+
+def document(fits, startup, sweep, compare_root, modes):
     parts = [TEXT_HEAD]
 
     fit_rows = []
@@ -151,6 +181,9 @@ def document(fits, startup, sweep, compare_root):
                              f"{run.amplitude * 1e3:.1f}"])
     parts.append(table(["Corner", "Start (uV)", "Start-up (ms)", "Done (ms)", "Code", "Amplitude (mV)"],
                        startup_rows))
+
+    parts.append(TEXT_MODES)
+    parts.extend(modes_section(modes))
 
     parts.append(TEXT_SWEEP)
     for corner, rows in sweep.items():
@@ -211,7 +244,7 @@ transistors (see the last section). A twin of the search (cauxo/model.py, ``Sear
 rtl/cauxo_search.sv clock by clock: code 31 until the synchronised ``above`` is first high, one
 step down for each high sample at the end of a dwell, fine code 28 after coarse 7, one step back
 and ``done`` at the first low sample, ``done`` at code 1, and ``weak`` after 16384 clocks without
-``above``. ``above`` is A against the detector's trip amplitude at each search clock. The
+``above``. It also follows the warm start and the monitor after ``done``. ``above`` is A against the detector's trip amplitude at each search clock. The
 calibrated amplitude is the amplitude at which Rneg(A, code) = Rm at the code where the walk
 stops. A full-Q crystal starts from its thermal motional current √(kT/Lm), which gives the gate
 amplitude Im·C2 / (ω(C1C2 + C0(C1 + C2))).
@@ -265,6 +298,26 @@ the end of the whole calibration. The specification's stretch row asks for a sta
 
 """
 
+TEXT_MODES = """
+Warm start and monitor
+----------------------
+
+The same crystal and dwell, started again from thermal motion with the cold walk's code as the
+warm start, as after a power-down. The warm walk jumps to one code above the start code at the
+first ``above`` and ends three dwells later, where the cold walk needs about twenty.
+
+"""
+
+TEXT_RISEN = """
+Below, the crystal's Rm rises by half, from 80 to 120 Ω, just as the cold calibration ends. The
+amplitude decays at the found code until the monitor sees two low samples in a row and restarts
+at code 31 with the found code as the warm start. The warm walk then steps up from one above the
+old code until ``above`` is high again. The change-to-done time runs from the old ``done`` to the
+new one, and ``done`` low is how long ``done`` was low in between (zero when ``above`` came back
+within 1024 search clocks of the restart).
+
+"""
+
 TEXT_SWEEP = """
 Amplitude against crystal Rm
 ----------------------------
@@ -301,6 +354,11 @@ whatever code that takes. With the loss scaled by G1, the same fits give the tra
 codes at all three corners. The last column of the table above is the model's steady amplitude at
 the transistors' code, which is the direct test of Rneg(A, code).
 
+The model's trip has no hysteresis, so its twin never takes the monitor's extra step after
+``done``, which the search takes when the detector's hysteresis keeps ``above`` low at the found
+code. Where the transistors take it, their code ends one above the model's, as it can at ff_hot,
+and model_amplitude then differs by about one step.
+
 The scaling is found, not derived. Both the (gm·C0)² term and the phase of the pair's current
 through its tail and mirror nodes grow with the transconductance, which is why a loss in
 proportion to G1 follows the transistors better than a fixed one, but no run has split Rloss into
@@ -321,7 +379,7 @@ def main(argv=None):
     try:
         Path(args.merged).parent.mkdir(parents=True, exist_ok=True)
         fits = gather(Path(args.runs), Path(args.merged))
-        startup, sweep = records(fits)
+        startup, sweep, modes = records(fits)
     except model.ModelError as error:
         print(f"model_record: {error}", file=sys.stderr)
         return 1
@@ -329,7 +387,7 @@ def main(argv=None):
     plots.mkdir(parents=True, exist_ok=True)
     plot_startup(startup, plots / "model_startup.png")
     plot_sweep(sweep, plots / "model_amplitude_rm.png")
-    Path(args.doc).write_text(document(fits, startup, sweep, Path(args.compare)))
+    Path(args.doc).write_text(document(fits, startup, sweep, Path(args.compare), modes))
     for corner, rows in sweep.items():
         for row in rows:
             print(f"{corner} Rm {row['rm']:g}: {row['amplitude'] * 1e3:.1f} mV "

@@ -21,7 +21,7 @@ Rbias vbench ibias 10Meg
 
 * the IP, through its own top level
 .include $ROOT/cells/cauxo.spice
-Xip vdd vss xin xout vcm vref ibias code0 code1 code2 code3 code4 fine above clk_out cauxo
+Xip vdd vss xin xout vcm vref ibias code0 code1 code2 code3 code4 fine en tie_lo above clk_out cauxo
 
 * crystal and pins, 1.5 pF a pin of pad, ESD and board
 Rm xin m1 {rm_ohm}
@@ -55,14 +55,37 @@ Vclock clock_src 0 PULSE(0 {vdd} 0.5u 1n 1n 0.5u 1u)
 Rclock clock_src clock 1k
 Vreset reset_src 0 DC {vdd} PWL(0 0 2u 0 2.001u {vdd})
 Rreset reset_src rst_n 1k
+Ren reset_src en 1k
 Xtie vss vss vdd vdd tie_hi tie_lo sky130_fd_sc_hd__conb_1
 Xabove_buf above vss vss vdd vdd above_sense sky130_fd_sc_hd__buf_1
 
+* start mode of the search: cold unless a variant deck sets warm and its start code
+* Each line reaches the tie cell's high or low output through 1 Ohm and the other through 1 TOhm.
+.param warm=0 start_code=0 start_fine=0
+Rhi_warm warm_in tie_hi {1 + 1e12 * (1 - warm)}
+Rlo_warm warm_in tie_lo {1 + 1e12 * warm}
+Rhi_start_fine start_fine_in tie_hi {1 + 1e12 * (1 - start_fine)}
+Rlo_start_fine start_fine_in tie_lo {1 + 1e12 * start_fine}
+Rhi_start0 start0_in tie_hi {1 + 1e12 * (1 - (start_code - 2 * floor(start_code / 2)))}
+Rlo_start0 start0_in tie_lo {1 + 1e12 * (start_code - 2 * floor(start_code / 2))}
+Rhi_start1 start1_in tie_hi {1 + 1e12 * (1 - (floor(start_code / 2) - 2 * floor(start_code / 4)))}
+Rlo_start1 start1_in tie_lo {1 + 1e12 * (floor(start_code / 2) - 2 * floor(start_code / 4))}
+Rhi_start2 start2_in tie_hi {1 + 1e12 * (1 - (floor(start_code / 4) - 2 * floor(start_code / 8)))}
+Rlo_start2 start2_in tie_lo {1 + 1e12 * (floor(start_code / 4) - 2 * floor(start_code / 8))}
+Rhi_start3 start3_in tie_hi {1 + 1e12 * (1 - (floor(start_code / 8) - 2 * floor(start_code / 16)))}
+Rlo_start3 start3_in tie_lo {1 + 1e12 * (floor(start_code / 8) - 2 * floor(start_code / 16))}
+Rhi_start4 start4_in tie_hi {1 + 1e12 * (1 - floor(start_code / 16))}
+Rlo_start4 start4_in tie_lo {1 + 1e12 * floor(start_code / 16)}
+
 * search logic through d_cosim
 .model sense adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p
-Asense [tie_lo tie_lo above_sense rst_n clock] [d_dwell1 d_dwell0 d_above d_rst_n d_clock] sense
+Asense [start_fine_in start4_in start3_in start2_in start1_in start0_in warm_in tie_lo en tie_lo tie_lo
++ above_sense rst_n clock]
++ [d_start_fine d_start4 d_start3 d_start2 d_start1 d_start0 d_warm d_bypass d_en d_dwell1 d_dwell0
++ d_above d_rst_n d_clock] sense
 .model search d_cosim simulation="$ROOT/build/cosim/cauxo_search_cosim.so" delay=100p
-Asearch [d_dwell1 d_dwell0 d_above d_rst_n d_clock]
+Asearch [d_start_fine d_start4 d_start3 d_start2 d_start1 d_start0 d_warm d_bypass d_en d_dwell1 d_dwell0
++ d_above d_rst_n d_clock]
 + [d_fine d_weak d_done d_code4 d_code3 d_code2 d_code1 d_code0] search
 .model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
 Adrive [d_fine d_weak d_done d_code4 d_code3 d_code2 d_code1 d_code0]
@@ -99,6 +122,7 @@ Xcode0_buf code0_in vss vss vdd vdd code0 sky130_fd_sc_hd__buf_1
 * bench wire loads
 Cw_clock clock 0 5f
 Cw_rst_n rst_n 0 5f
+Cw_en en 0 5f
 Cw_above_sense above_sense 0 5f
 Cw_tie_lo tie_lo 0 5f
 Cw_tie_hi tie_hi 0 2f
@@ -117,12 +141,14 @@ Cw_done done 0 10f
 .option klu
 
 .control
-save v(vdd) v(xin) v(xout) v(clk_out) v(done) v(weak) v(fine) v(code0) v(code1) v(code2) v(code3) v(code4) i(vsup)
+save v(vdd) v(xin) v(xout) v(m1) v(clk_out) v(done) v(weak) v(fine) v(code0) v(code1) v(code2) v(code3) v(code4) i(vsup)
 
-* walk until done, then 25 us more; a search that never ends runs to 500 us and fails in the post
+* walk until done, then the monitor's first sample one dwell later, which steps the code up once
+* more when the amplitude sits inside the detector's hysteresis, and 25 us after that; a search that
+* never ends runs to 500 us and fails in the post
 stop when v(done) > 0.8
 tran 2n 500u
-let t_end = time[length(time) - 1] + 25e-6
+let t_end = time[length(time) - 1] + 33e-6
 let t_from = t_end - 10e-6
 delete all
 stop when time > $&t_end
@@ -138,9 +164,33 @@ meas tran xout_bottom min v(xout) from=$&t_from to=$&t_end
 let amplitude_end = (xin_top - xin_bottom) / 2
 let amplitude_xout_end = (xout_top - xout_bottom) / 2
 
+* crystal drive level, Rm times the mean square of the motional current
+* It is taken after calibration and over the last microsecond at code 31, before the first step of
+* the walk, where the drive is highest. The motional current at a given swing is set by the load
+* network, not by Cm, so the figures hold for a full-Q crystal of the same Rm.
+let rm_drive = @rm[resistance]
+let motional = (v(xin) - v(m1)) / rm_drive
+let code_sum = v(code0) + 2 * v(code1) + 4 * v(code2) + 8 * v(code3) + 16 * v(code4)
+let full_level = 30.5 * v(vdd)[length(time) - 1]
+meas tran t_first_step when code_sum=$&full_level fall=1 td=3u
+let t_full_from = t_first_step - 1e-6
+meas tran motional_cal rms motional from=$&t_from to=$&t_end
+meas tran motional_full rms motional from=$&t_full_from to=$&t_first_step
+let drive_cal_uw = rm_drive * motional_cal * motional_cal * 1e6
+let drive_full_uw = rm_drive * motional_full * motional_full * 1e6
+print drive_cal_uw drive_full_uw
+
+* length of the walk in dwells of 8 search clocks at 1 MHz, from its first code change to done
+* A warm start changes the code at the first above, so this counts its dwells from there.
+let done_level = v(vdd)[length(time) - 1] / 2
+meas tran t_done when v(done)=$&done_level rise=1
+let walk_dwells = floor((t_done - t_first_step) / 8e-6 + 0.5)
+print walk_dwells
+
 * hold the found code and open the motional arm, leaving C0
 let top = length(time) - 1
 let half = v(vdd)[top] / 2
+let code_walk = (v(code0)[top] gt half) + 2 * (v(code1)[top] gt half) + 4 * (v(code2)[top] gt half) + 8 * (v(code3)[top] gt half) + 16 * (v(code4)[top] gt half) + 32 * (v(fine)[top] gt half)
 foreach line fine code4 code3 code2 code1 code0
   let level = (v($line)[top] gt half) * v(vdd)[top]
   alter rlink_$line = 1e12
@@ -151,11 +201,31 @@ alter rm = 1e12
 let rm_ac_ohm = @rm[resistance]
 print rm_ac_ohm
 
-* negative resistance at the found code
+* operating point at the found code
+* The poly resistors admit a false solution with xin far from vcm, which the rneg bench met at two
+* codes. It is solved again with a 1 GOhm shunt on every node, and a point that stays false, or a
+* code that differs from the one the walk found, stops the run before rneg_ohm and pn_floor_dbc.
 option sparse
+option rshunt=1e12
 save all
 op
-print v(code4) v(code3) v(code2) v(code1) v(code0) v(fine) v(xip.xcore.tail) v(xin)
+set shunt_ohm = 1e12
+if abs(v(xin) - v(vcm)) > 0.3
+  option rshunt=1e9
+  op
+  set shunt_ohm = 1e9
+end
+echo "rshunt_ohm = $shunt_ohm"
+let high = v(vdd) / 2
+let code_op = (v(code0) gt high) + 2 * (v(code1) gt high) + 4 * (v(code2) gt high) + 8 * (v(code3) gt high) + 16 * (v(code4) gt high) + 32 * (v(fine) gt high)
+let vxin_op = v(xin)
+let vxout_op = v(xout)
+let vtail_op = v(xip.xcore.tail)
+print code_op vxin_op vxout_op vtail_op
+if abs(vxin_op - v(vcm)) > 0.3 or abs(vxout_op - v(vcm)) > 0.3 or code_op ne tran1.code_walk
+  echo "osc: false operating point after the walk (xin $&vxin_op V, xout $&vxout_op V, code $&code_op against $&tran1.code_walk)"
+  quit 1
+end
 let rf_ohm = 0.1 / abs(i(vrf_test))
 print rf_ohm
 set rf_ohm = $&rf_ohm

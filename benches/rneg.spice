@@ -39,11 +39,11 @@ Rhi_fine dfine code_hi {1 + 1e12 * (1 - fine)}
 Rlo_fine dfine code_lo {1 + 1e12 * fine}
 
 * the IP's blocks as in the oscillator, so that xin and xout carry every load they have there
-Xbias vdd vss ibias iref idet islc cauxo_bias
+Xbias vdd vss ibias code_hi code_lo iref idet islc cauxo_bias
 Xcore vdd vss xin xout vcm iref d0 d1 d2 d3 d4 dfine cauxo_core
 Xload vss xin xout cauxo_load
-Xdet vdd vss xin vcm vref idet above cauxo_det
-Xslicer vdd vss xin xout islc clk_out cauxo_slicer
+Xdet vdd vss xin vcm vref idet code_hi code_lo above cauxo_det
+Xslicer vdd vss xin xout vcm islc code_hi code_lo clk_out cauxo_slicer
 
 * loads of the detector and slicer outputs, as in the oscillator
 Xabove_load above vss vss vdd vdd above_buffered sky130_fd_sc_hd__buf_1
@@ -51,10 +51,11 @@ Xclk_load clk_out vss vss vdd vdd clk_buffered sky130_fd_sc_hd__buf_1
 Cw_above_buffered above_buffered 0 5f
 Cw_clk_buffered clk_buffered 0 10f
 
-* pins: 1.5 pF each of pad, ESD and board, and the crystal's C0
+* pins: 1.5 pF each of pad, ESD and board, and the crystal's C0 (3 pF unless a sweep sets it)
+.param c0_pf=3
 Cpin_xin xin 0 1.5p
 Cpin_xout xout 0 1.5p
-C0 xin xout 3p
+C0 xin xout {c0_pf * 1p}
 
 * test current across the crystal's terminals
 Iac xout xin dc 0 ac 1

@@ -4,12 +4,14 @@ cauxo slicer: clock duty of the slicer alone, driven by antiphase sines
 .include $ROOT/cells/cauxo_slicer.spice
 
 * supplies, bias and reference as in the oscillator
+* The slicer has its own supply, and Vislc reads the current that it takes from the bias cell.
 Vsup vdd 0 {vdd}
+Vslc vdd_slc 0 {vdd}
 Vbench vbench 0 {vdd}
 Vss vss 0 0
 Ibias vdd ibias 10u
 Rbias vdd ibias 10Meg
-Xbias vdd vss ibias iref idet islc cauxo_bias
+Xbias vdd vss ibias vdd vss iref idet islc cauxo_bias
 Vcm vcm 0 0.9
 
 * the core's reference and the detector's bias end in about their diodes' load
@@ -29,15 +31,16 @@ Cxin xin 0 {cnode}
 Cxout xout 0 {cnode}
 
 * slicer and its clock load
-Xslicer vdd vss xin xout islc clk_out cauxo_slicer
+Vislc islc islc_in 0
+Xslicer vdd_slc vss xin xout vcm islc_in vdd vss clk_out cauxo_slicer
 Xclk_load clk_out vss vss vbench vbench clk_buffered sky130_fd_sc_hd__buf_1
 Cw_clk_buffered clk_buffered 0 10f
 
 .option num_threads=1
 
 .control
-save v(clk_out)
+save v(clk_out) i(vslc) i(vislc)
 tran 10p 1.5u 0 50p
-write slicer.raw v(clk_out)
+write slicer.raw v(clk_out) i(vslc) i(vislc)
 .endc
 .end

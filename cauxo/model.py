@@ -25,6 +25,10 @@ TIMER_MASK = (1 << 14) - 1
 UNIT_COARSE = 10e-6
 UNIT_FINE = 2.5e-6
 DWELL_CLOCKS = {0: 8, 1: 64, 2: 512, 3: 4096}
+CODE_FIRST_COARSE = 8
+WARM_FINE_LAST = 29
+MONITOR_LOST_CLOCKS = 1024
+BYPASS_SETTLE_CLOCKS = 128
 
 FOURIER_POINTS = 256
 
@@ -341,31 +345,52 @@ def check_fit(fit: CornerFit, where: str):
 # Search twin
 
 class SearchTwin:
-    """Clock-by-clock copy of the drive search of rtl/cauxo_search.sv."""
+    """Clock-by-clock copy of the drive search of rtl/cauxo_search.sv, clock gate open."""
 
-    def __init__(self, dwell: int):
+    START, WAIT, SETTLE, JUMPED, RISING, FALLING, WATCH, STOPPED = range(8)
+
+    def __init__(self, dwell: int, warm: bool = False, start_code: int = 0, start_fine: bool = False,
+                 bypass: bool = False):
         if dwell not in DWELL_CLOCKS:
             raise ModelError(f"dwell setting {dwell!r} must be 0 to 3")
+        if not 0 <= start_code <= CODE_FULL:
+            raise ModelError(f"start code {start_code!r} must be 0 to {CODE_FULL}")
         self.dwell = dwell
+        self.mode = (bool(bypass), bool(warm), int(start_code), bool(start_fine))
         self.reset()
 
     def reset(self):
         self.above_meta = False
         self.above_sync = False
-        self.walking = False
+        self.phase = self.START
         self.timer = 0
         self.code = CODE_FULL
         self.fine = False
         self.done = False
         self.weak = False
+        self.warm_code = 0
+        self.warm_fine = False
+        self.warm_start = False
+        self.low_once = False
+        self.settled = False
 
     @property
     def stopped(self) -> bool:
+        """`done` or `weak`: the end of a calibration."""
         return self.done or self.weak
+
+    @property
+    def walking(self) -> bool:
+        return self.phase in (self.JUMPED, self.RISING, self.FALLING, self.WATCH)
 
     @property
     def tail_current(self) -> float:
         return self.code * (UNIT_FINE if self.fine else UNIT_COARSE)
+
+    def _warm_usable(self) -> bool:
+        if self.warm_fine:
+            return 0 < self.warm_code <= WARM_FINE_LAST
+        return self.warm_code >= CODE_FIRST_COARSE
 
     def clock(self, above: bool):
         """One rising edge of clk with `above` as sampled there."""
@@ -376,30 +401,91 @@ class SearchTwin:
         self.above_sync = self.above_meta
         self.above_meta = bool(above)
 
-        if self.stopped:
+        if self.phase == self.STOPPED:
             return
-        restart = dwell_end if self.walking else above_sync
+        restart = dwell_end if self.walking else (self.phase == self.WAIT and above_sync)
         timer = self.timer
         self.timer = 0 if restart else (timer + 1) & TIMER_MASK
 
-        if not self.walking:
+        if self.phase == self.START:
+            bypass, self.warm_start, self.warm_code, self.warm_fine = self.mode
+            if bypass:
+                self.code = 0
+                self.phase = self.SETTLE
+            else:
+                self.phase = self.WAIT
+        elif self.phase == self.SETTLE:
+            if timer == BYPASS_SETTLE_CLOCKS - 1:
+                self.done = True
+                self.phase = self.STOPPED
+        elif self.phase == self.WAIT:
             if above_sync:
-                self.walking = True
+                if self.warm_start and self._warm_usable():
+                    self.code = min(self.warm_code + 1, CODE_FULL)
+                    self.fine = self.warm_fine
+                    self.phase = self.JUMPED
+                else:
+                    self.phase = self.FALLING
             elif timer == TIMEOUT_CLOCKS - 1:
                 self.weak = True
-        elif dwell_end:
-            if above_sync:
-                if not self.fine and self.code == CODE_LAST_COARSE:
-                    self.fine = True
-                    self.code = CODE_FIRST_FINE
-                elif self.code == 1:
-                    self.done = True
+                self.phase = self.STOPPED
+            elif timer == MONITOR_LOST_CLOCKS - 1:
+                self.done = False
+        elif self.phase == self.WATCH:
+            if dwell_end:
+                if above_sync:
+                    self.low_once = False
+                    self.settled = True
+                elif not self.settled:
+                    # the first low sample after a walk steps up once more, out of the hysteresis
+                    self.settled = True
+                    if self.code != CODE_FULL:
+                        self.code += 1
+                    elif self.fine:
+                        self.fine, self.code = False, CODE_FIRST_COARSE
+                    else:
+                        self.low_once = True
+                elif not self.low_once:
+                    self.low_once = True
                 else:
-                    self.code -= 1
-            else:
-                if self.code != CODE_FULL:
-                    self.code += 1
+                    self.low_once = False
+                    self.warm_code, self.warm_fine, self.warm_start = self.code, self.fine, True
+                    self.code, self.fine = CODE_FULL, False
+                    self.phase = self.WAIT
+        else:
+            self.settled = False
+            if dwell_end:
+                self._walk(above_sync)
+
+    def _walk(self, above_sync: bool):
+        if above_sync and self.phase == self.RISING:
+            self.done = True
+            self.phase = self.WATCH
+        elif above_sync:
+            self.phase = self.FALLING
+            if not self.fine and self.code == CODE_LAST_COARSE:
+                self.fine = True
+                self.code = CODE_FIRST_FINE
+            elif self.code == 1:
                 self.done = True
+                self.phase = self.WATCH
+            else:
+                self.code -= 1
+        elif self.phase == self.FALLING:
+            if self.code != CODE_FULL:
+                self.code += 1
+            self.done = True
+            self.phase = self.WATCH
+        elif self.code != CODE_FULL:
+            self.code += 1
+            self.phase = self.RISING
+        elif self.fine:
+            self.fine = False
+            self.code = CODE_FIRST_COARSE
+            self.phase = self.RISING
+        else:
+            self.warm_start = False
+            self.phase = self.WAIT
 
 
 # Envelope
@@ -433,6 +519,7 @@ class Calibration:
     weak: bool
     done_time: float
     amplitude: float
+    twin: SearchTwin | None = None
 
     def time_to(self, level: float) -> float:
         """First time the envelope reaches a level, NaN if it never does."""
@@ -445,29 +532,15 @@ class Calibration:
         return self.time_to(0.9 * self.amplitude)
 
 
-def calibrate(fit: CornerFit, crystal: Crystal, dwell: int, clock_hz: float,
-              start_amplitude: float | None = None) -> Calibration:
-    """The envelope and the search twin from the start until `done` or `weak`.
-
-    The crystal starts from its thermal motional current unless a start amplitude is given.
-    `above` is the envelope against the detector's trip amplitude at each search clock.
-    """
-    if not (math.isfinite(clock_hz) and clock_hz > 0):
-        raise ModelError(f"search clock {clock_hz!r} Hz must be positive")
-    if start_amplitude is None:
-        start_amplitude = gate_from_motional(thermal_current(crystal.lm, fit.temp), fit.c1, fit.c2, crystal.c0)
-    if not (math.isfinite(start_amplitude) and start_amplitude > 0):
-        raise ModelError(f"start amplitude {start_amplitude!r} V must be positive")
-
-    twin = SearchTwin(dwell)
+def _evolve(fit: CornerFit, crystal: Crystal, twin: SearchTwin, amplitude: float, clock_hz: float,
+            limit: int, finished) -> tuple[list, int | None]:
+    """Envelope and twin clock by clock until finished(twin) or the limit; `above` is the envelope
+    against the detector's trip amplitude at each search clock."""
     period = 1.0 / clock_hz
     slowest = 0.2 * crystal.envelope_time
     tables = {}
-    log_amplitude = math.log(start_amplitude)
-    limit = TIMEOUT_CLOCKS + (CODE_FULL + CODE_FIRST_FINE + 4) * DWELL_CLOCKS[dwell] + 4
-
-    times, amplitudes, codes, fines = [0.0], [start_amplitude], [twin.code], [int(twin.fine)]
-    done_clock = None
+    log_amplitude = math.log(amplitude)
+    trace = []
     for clock in range(1, limit + 1):
         twin.clock(math.exp(log_amplitude) > fit.trip)
         key = (twin.code, int(twin.fine))
@@ -477,20 +550,83 @@ def calibrate(fit: CornerFit, crystal: Crystal, dwell: int, clock_hz: float,
         speed = abs(rate(math.exp(log_amplitude)))
         substeps = max(1, math.ceil(period / slowest), math.ceil(period * speed / 0.05))
         log_amplitude = step_log_amplitude(rate, log_amplitude, period, substeps)
-        times.append(clock * period)
-        amplitudes.append(math.exp(log_amplitude))
-        codes.append(twin.code)
-        fines.append(int(twin.fine))
-        if twin.stopped:
-            done_clock = clock
-            break
+        trace.append((clock * period, math.exp(log_amplitude), twin.code, int(twin.fine)))
+        if finished(twin):
+            return trace, clock
+    return trace, None
 
-    steady = fit.steady_amplitude(twin.code, int(twin.fine), crystal.rm) if twin.done else math.nan
+
+def _calibration(fit, crystal, twin, dwell, clock_hz, start_amplitude, trace, end_clock, offset=0.0):
+    times = np.asarray([offset] + [offset + row[0] for row in trace])
+    amplitudes = np.asarray([start_amplitude] + [row[1] for row in trace])
+    codes = np.asarray([trace[0][2] if trace else twin.code] + [row[2] for row in trace])
+    fines = np.asarray([trace[0][3] if trace else int(twin.fine)] + [row[3] for row in trace])
+    settled = twin.done and not twin.weak
+    steady = fit.steady_amplitude(twin.code, int(twin.fine), crystal.rm) if settled else math.nan
+    done_time = offset + end_clock / clock_hz if (settled and end_clock) else math.nan
     return Calibration(
         crystal=crystal, dwell=dwell, clock_hz=clock_hz, start_amplitude=start_amplitude,
-        times=np.asarray(times), amplitudes=np.asarray(amplitudes), codes=np.asarray(codes),
-        fines=np.asarray(fines), code=twin.code, fine=int(twin.fine), done=twin.done, weak=twin.weak,
-        done_time=done_clock * period if twin.done else math.nan, amplitude=steady)
+        times=times, amplitudes=amplitudes, codes=codes, fines=fines, code=twin.code,
+        fine=int(twin.fine), done=twin.done, weak=twin.weak, done_time=done_time, amplitude=steady,
+        twin=twin)
+
+
+def _check_clock(clock_hz: float):
+    if not (math.isfinite(clock_hz) and clock_hz > 0):
+        raise ModelError(f"search clock {clock_hz!r} Hz must be positive")
+
+
+def calibrate(fit: CornerFit, crystal: Crystal, dwell: int, clock_hz: float,
+              start_amplitude: float | None = None, warm: tuple[int, int] | None = None) -> Calibration:
+    """The envelope and the search twin from reset until `done` or `weak`.
+
+    The crystal starts from its thermal motional current unless a start amplitude is given. With
+    warm = (code, fine) the search starts warm from that code, as after a power-down.
+    """
+    _check_clock(clock_hz)
+    if start_amplitude is None:
+        start_amplitude = gate_from_motional(thermal_current(crystal.lm, fit.temp), fit.c1, fit.c2, crystal.c0)
+    if not (math.isfinite(start_amplitude) and start_amplitude > 0):
+        raise ModelError(f"start amplitude {start_amplitude!r} V must be positive")
+
+    if warm is None:
+        twin = SearchTwin(dwell)
+    else:
+        twin = SearchTwin(dwell, warm=True, start_code=warm[0], start_fine=bool(warm[1]))
+    limit = TIMEOUT_CLOCKS + (CODE_FULL + CODE_FIRST_FINE + 4) * DWELL_CLOCKS[dwell] + 4
+    trace, end_clock = _evolve(fit, crystal, twin, start_amplitude, clock_hz, limit,
+                               lambda search: search.stopped)
+    return _calibration(fit, crystal, twin, dwell, clock_hz, start_amplitude, trace, end_clock)
+
+
+def recalibrate(fit: CornerFit, calibration: Calibration, crystal: Crystal) -> tuple[Calibration, float]:
+    """The monitor after a calibration whose crystal turns into another one at `done`.
+
+    The twin and the envelope go on from the end of the calibration with the new crystal until
+    the monitor's restart has ended in `done` again, or in `weak`. Returns that run, with times
+    counted from reset, and the time during which `done` was low.
+    """
+    twin = calibration.twin
+    if twin is None or not calibration.done:
+        raise ModelError("a recalibration starts from a finished calibration")
+    dwell, clock_hz = calibration.dwell, calibration.clock_hz
+    restarted = {"seen": False, "low_clocks": 0}
+
+    def finished(search: SearchTwin) -> bool:
+        if search.phase == SearchTwin.WAIT:
+            restarted["seen"] = True
+        if not search.done:
+            restarted["low_clocks"] += 1
+        return search.weak or (restarted["seen"] and search.done and search.phase == SearchTwin.WATCH)
+
+    limit = 2 * TIMEOUT_CLOCKS + (CODE_FULL + CODE_FIRST_FINE + 8) * DWELL_CLOCKS[dwell]
+    start = float(calibration.amplitudes[-1])
+    offset = float(calibration.times[-1])
+    trace, end_clock = _evolve(fit, crystal, twin, start, clock_hz, limit, finished)
+    run = _calibration(fit, crystal, twin, dwell, clock_hz, start, trace, end_clock, offset)
+    if end_clock is None:
+        run.done = False
+    return run, restarted["low_clocks"] / clock_hz
 
 
 def margin(fit: CornerFit, code: int, fine: int, rm: float) -> float:

@@ -128,6 +128,13 @@ def fit_control(codes) -> str:
         lines += _code_lines(fine, code)
         lines += [
             "op",
+            # a false point is solved again with a 1 GOhm shunt, as in the rneg bench, and the
+            # check in fit_corner still fails one that stays false
+            f"if abs(v(xin) - v(vcm)) > {OPERATING_WINDOW:g} or abs(v(xout) - v(vcm)) > {OPERATING_WINDOW:g}",
+            "  option rshunt=1e9",
+            "  op",
+            "  option rshunt=1e12",
+            "end",
             "let xin_dc = v(xin)",
             "let xout_dc = v(xout)",
             "alter vxin_node dc = $&xin_dc",

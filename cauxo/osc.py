@@ -7,7 +7,9 @@ import numpy as np
 from . import measure
 from .rawfile import Plot, read_plot
 
-SETTLE_AFTER_DONE = 10e-6
+# The monitor's first sample, one dwell of 8 us after done, may step the code up once more, so the
+# window opens 10 us after that.
+SETTLE_AFTER_DONE = 18e-6
 MIN_WINDOW = 10e-6
 STARTUP_LEVEL = 0.3
 CODE_BITS = [f"v(code{bit})" for bit in range(5)]

@@ -1,34 +1,85 @@
 * cauxo_bias: bench current mirrored to the core, detector and slicer
-.subckt cauxo_bias vdd vss ibias iref idet islc
+.subckt cauxo_bias vdd vss ibias en bypass iref idet islc
+
+* mode decode, minimum devices
+* refon is high in normal mode alone, so iref and idet are cut both by a power-down and by bypass
+XLEP en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEN en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLBP bypass_n bypass vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLBN bypass_n bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLNP1 refon_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLNP2 refon_n bypass_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLNN1 refon_n en nand_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLNN2 nand_mid bypass_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLRP refon refon_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLRN refon refon_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input diode, 10 uA from the bench
 * two 2/2 um units: long L for output resistance, about 0.15 V of overdrive
+* It stays on in power-down, so the integrator's current still flows to vss.
 XMN0a ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN0b ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* gate switch of the sink
+* We switch the sink's gate, not its drain. A drain switch sat in saturation under the body
+* effect, took 0.17 V from the sink's drain at tt and lost 0.9% of every output. The gate
+* switch carries no current, so the sink sees the same drain as before. Both halves are lvt,
+* because at ss, -40 C and 1.6 V the gate sits at 0.81 V and standard devices left it 1 us
+* to settle after en rose. The pull-down holds the gate at vss in power-down.
+XSGN ibias en sinkgate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSGP ibias en_n sinkgate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSGD sinkgate en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * sink into the PMOS diode, 10 uA
-XMN1a pgate ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN1b pgate ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1a pgate sinkgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1b pgate sinkgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS diode, two 5 uA units
-* lvt keeps VSG near 0.6 V at ss and -40 C, so the outputs still have headroom at 1.6 V
+* lvt keeps VSG near 0.93 V at ss and -40 C, which leaves the outputs 0.8 V of headroom at 1.6 V
 XMP0a pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP0b pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* diode pull-up in power-down
+* Standard VT and L = 0.5 um keep every pull in this cell below 5 pA off at ff and 85 C.
+XPU0 pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* gate switch of the core and detector outputs
+* Again the gate is switched, so iref and idet keep their value and lose no headroom. In bypass
+* the pull-up holds their gates at vdd while pgate still feeds the slicer's output. The NMOS is
+* lvt for ss, -40 C, where pgate sits at 0.67 V. The PMOS is standard VT with L = 0.5 um,
+* because an lvt one leaked 80 nA into pgate in bypass at ff and 85 C and took 1.6% from islc.
+XTGN pgate refon refgate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTGP pgate refon_n refgate vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPU1 refgate refon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * core reference, 10 uA
-XMP1a iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP1b iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP1a iref refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP1b iref refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * detector, 5 uA
-XMP2 idet pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2 idet refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* slicer, 10 uA
-XMP3a islc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP3b islc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* slicer, 5 uA, on in bypass too
+XMP3 islc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* output pull-downs
+* Each output drives a mirror gate in its load, which is held at vss while the output is cut.
+XPD1 iref refon_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD2 idet refon_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD3 islc en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * estimated wire loads
+Cw_en en vss 3f
+Cw_bypass bypass vss 3f
+Cw_en_n en_n vss 2f
+Cw_bypass_n bypass_n vss 1f
+Cw_nand_mid nand_mid vss 0.5f
+Cw_refon refon vss 2f
+Cw_refon_n refon_n vss 3f
 Cw_ibias ibias vss 5f
+Cw_sinkgate sinkgate vss 3f
 Cw_pgate pgate vss 8f
+Cw_refgate refgate vss 5f
 Cw_iref iref vss 10f
 Cw_idet idet vss 10f
 Cw_islc islc vss 10f

@@ -1,5 +1,16 @@
 * cauxo_det: amplitude detector, above is high while the xin amplitude about its mean exceeds vref - vcm
-.subckt cauxo_det vdd vss xin vcm vref ib above
+.subckt cauxo_det vdd vss xin vcm vref ib en bypass above
+
+* mode decode, minimum devices
+* on is high only with en high and bypass low
+XLBP bypass_n bypass vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLBN bypass_n bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLNP1 on_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLNP2 on_n bypass_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLNN1 on_n en nand_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLNN2 nand_mid bypass_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLOP on on_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLON on on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input coupling
 * The crest is compared about the mean of xin, not about vcm. Under hard
@@ -84,7 +95,9 @@ XMPL7 compare mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.1
 * side. With M1's drain on vdd the trip sat 4 to 5 mV lower.
 XM1 xdrain sense hold vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XM2 compare vref hold vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMC vdd vdd xdrain vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* MC's gate is on, which is vdd in operation. With the detector off it breaks the path from vdd
+* through MC, M1 and M2 into compare, which power-down holds at vss.
+XMC vdd on xdrain vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * hold capacitor, 5.4 pF
 * 3 to 4 mV of ripple at the trip, and the tail discharges it at 0.46 V/us
@@ -94,7 +107,15 @@ XCH hold vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52
 * RL returns compare to mirror, which is where compare sits at the trip, so
 * RL carries no current there. It sets only the gain (3.6 mV per mV of
 * amplitude) and, with CF and the gate of MS, a pole near 190 kHz.
-XRL compare mirror vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+XRL compare rl_end vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+
+* RL's switch, open when the detector is off
+* RL carries no current at the trip, but the hysteresis current flows through it, so the switch
+* must stay far below RL. The lvt NMOS does at ss, -40 C and 1.6 V, where the PMOS, with its
+* source near vdd - 0.9 V, barely conducts. A standard NMOS there raised the hysteresis until
+* above never fell.
+XRSN rl_end on mirror vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRSP rl_end on_n mirror vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCF compare vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * decision stage
@@ -123,6 +144,18 @@ XMIN above stage vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 XMRP above_n above vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRN above_n above vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* power-down pulls
+* The bias diode goes to vss, which cuts every current source, and the PMOS mirror and stage go
+* to vdd, so stage holds above low and above_n turns the hysteresis switch on into a stack that
+* carries no current. compare goes to vss, with RL's switch open. Pulled to vdd, compare started
+* every enable above the trip and raised above for about 3 us while it discharged, so the search
+* began its walk at once and stopped at code 31. Standard VT and L = 0.5 um keep the leakage in
+* normal mode in the pA range at ff and 85 C, far below the 0.31 uA units.
+XPD ib on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPUM mirror on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDC compare on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPUS stage on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * estimated wire loads
 Cw_vdd vdd vss 20f
 Cw_xin xin vss 10f
@@ -134,6 +167,7 @@ Cw_hold hold vss 8f
 Cw_mirror mirror vss 10f
 Cw_feed feed vss 5f
 Cw_compare compare vss 8f
+Cw_rl_end rl_end vss 1f
 Cw_xdrain xdrain vss 3f
 Cw_stage stage vss 3f
 Cw_hyst1 hyst1 vss 1f
@@ -142,4 +176,10 @@ Cw_hyst3 hyst3 vss 1f
 Cw_hyst4 hyst4 vss 1f
 Cw_above above vss 5f
 Cw_above_n above_n vss 2f
+Cw_en en vss 3f
+Cw_bypass bypass vss 3f
+Cw_bypass_n bypass_n vss 1f
+Cw_nand_mid nand_mid vss 0.5f
+Cw_on_n on_n vss 2f
+Cw_on on vss 4f
 .ends cauxo_det

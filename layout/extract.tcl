@@ -25,5 +25,27 @@ extract no resistance
 extract do aliases
 extract all
 ext2spice -o cauxo_core.pex.spice
+
+# mult on merged devices
+# The kit scales a device's mismatch with 1/sqrt(W*L*mult), and ext2spice writes a merged group
+# with M=n and mult left at 1, so every sample would draw the offset of one finger for the whole
+# group. Each merged kit device gets mult=n as well.
+set netlist [open cauxo_core.pex.spice r]
+set lines [split [read $netlist] "\n"]
+close $netlist
+set merged 0
+set written {}
+foreach line $lines {
+    if {[regexp {^X\S+ .* sky130_fd_pr__\S+ .* M=([0-9]+)( |$)} $line -> count]} {
+        if {[regexp { mult=} $line]} { error "mult already written: $line" }
+        append line " mult=$count"
+        incr merged
+    }
+    lappend written $line
+}
+set netlist [open cauxo_core.pex.spice w]
+puts -nonewline $netlist [join $written "\n"]
+close $netlist
+puts "cauxo_core: mult written on $merged merged devices"
 puts "cauxo_core: extracted"
 quit -noprompt

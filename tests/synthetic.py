@@ -23,7 +23,7 @@ def step(t, at, vdd=1.8, edge=1e-9):
     return vdd * np.clip((t - at) / edge + 0.5, 0, 1)
 
 
-def osc_run(path, vdd=1.8, stop=40e-6, t_done=15e-6, final_code=10, fine=0, duty=0.47,
+def osc_run(path, vdd=1.8, stop=50e-6, t_done=17e-6, final_code=10, fine=0, duty=0.47,
             settled=0.37, ripple=0.01, tau=2e-6, start=3e-3, supply=250e-6, per_cycle=32,
             code_glitch_at=None):
     """Raw file shaped like an osc run, with known figures.

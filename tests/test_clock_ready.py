@@ -131,7 +131,7 @@ def test_truncated_and_garbled_raw_fail(tmp_path, capsys):
 
 
 def test_main_prints_table_and_figures(tmp_path, capsys):
-    osc_run(tmp_path / "osc.raw", duty=0.5)
+    osc_run(tmp_path / "osc.raw", duty=0.5, t_done=15e-6)
     assert clock_ready.main(["--raw", str(tmp_path / "osc.raw"), "--vdd", "1.8"]) == 0
     out = capsys.readouterr().out.splitlines()
     assert out[0].startswith("| from (us)")

@@ -295,3 +295,87 @@ def test_spice_numbers():
 def test_corner_outside_signoff_fails():
     with pytest.raises(model_runs.BlockRunError, match="SIGNOFF_CORNER"):
         model_runs.Corner({})
+
+
+# Twin's modes against the same plant
+
+def plant_run(twin, gain_of_clock, tau_clocks, clocks, dip=None, hysteresis=0.0):
+    """The plant around a twin for a number of clocks; returns the per-clock (code, fine, done, weak).
+    Like the detector, `above` rises past the threshold plus the hysteresis and falls at the
+    threshold."""
+    amplitude = 0.0
+    above = False
+    states = []
+    for cycle in range(1, clocks + 1):
+        sampled = above and not (dip is not None and dip[0] <= cycle < dip[1])
+        twin.clock(sampled)
+        states.append((twin.code, int(twin.fine), twin.done, twin.weak))
+        target = gain_of_clock(cycle) * twin.tail_current * 1e6
+        amplitude += (target - amplitude) * (1 - math.exp(-1 / tau_clocks))
+        above = amplitude > THRESHOLD_MV + (0.0 if above else hysteresis)
+    return states
+
+
+def first_clock(states, condition):
+    return next(index + 1 for index, state in enumerate(states) if condition(state))
+
+
+def test_twin_warm_start_ends_in_three_dwells():
+    cold = plant_run(model.SearchTwin(0), lambda cycle: 4.0, 1.0, 2000)
+    warm = plant_run(model.SearchTwin(0, warm=True, start_code=9), lambda cycle: 4.0, 1.0, 2000)
+    assert cold[-1] == warm[-1] == (9, 0, True, False)
+    first_step = first_clock(warm, lambda state: state[0] != 31)
+    assert first_clock(warm, lambda state: state[2]) - first_step == 3 * 8
+
+
+@pytest.mark.parametrize("code, fine", [(0, 0), (31, 1), (7, 0), (0, 1)])
+def test_twin_stale_warm_code_walks_cold(code, fine):
+    cold = plant_run(model.SearchTwin(0), lambda cycle: 4.0, 1.0, 2000)
+    warm = plant_run(model.SearchTwin(0, warm=True, start_code=code, start_fine=bool(fine)),
+                     lambda cycle: 4.0, 1.0, 2000)
+    assert warm == cold
+
+
+def test_twin_warm_walk_goes_up_into_coarse():
+    # calibrated at fine 27 (gain 5.2 puts fine 27, 67.5 uA, at 351 mV); the crystal now needs
+    # about 85 uA, so the up-walk passes fine 31 into coarse 8 and ends at coarse 9
+    states = plant_run(model.SearchTwin(0, warm=True, start_code=27, start_fine=True),
+                       lambda cycle: 345.0 / 85.0 + 0.01, 1.0, 3000)
+    assert states[-1] == (9, 0, True, False)
+    assert (8, 0, False, False) in states
+
+
+def test_twin_monitor_reports_a_stopped_crystal():
+    twin = model.SearchTwin(0)
+    states = plant_run(twin, lambda cycle: 4.0 if cycle < 1000 else 0.0, 1.0, 1000 + 17000)
+    done_fell = first_clock(states[1000:], lambda state: not state[2]) + 1000
+    weak = first_clock(states, lambda state: state[3])
+    assert states[999] == (9, 0, True, False)
+    assert done_fell - 1000 <= 3 * 8 + model.MONITOR_LOST_CLOCKS + 4
+    assert weak - done_fell == model.TIMEOUT_CLOCKS - model.MONITOR_LOST_CLOCKS
+    assert states[-1] == (31, 0, False, True)
+
+
+def test_twin_ignores_a_one_dwell_dip():
+    twin = model.SearchTwin(0)
+    states = plant_run(twin, lambda cycle: 4.0, 1.0, 1500, dip=(1000, 1008))
+    assert all(state == (9, 0, True, False) for state in states[900:])
+
+
+def test_twin_bypass_holds_code_zero():
+    states = plant_run(model.SearchTwin(0, bypass=True), lambda cycle: 4.0, 1.0, 3000)
+    assert first_clock(states, lambda state: state[2]) == model.BYPASS_SETTLE_CLOCKS
+    assert all(state[0] == 0 and state[1] == 0 and not state[3] for state in states)
+
+
+def test_twin_refuses_an_unknown_start_code():
+    with pytest.raises(model.ModelError, match="start code"):
+        model.SearchTwin(0, warm=True, start_code=32)
+
+
+def test_twin_steps_out_of_the_hysteresis_once():
+    # coarse 10 gives 350 mV, inside 345 to 355 mV, so the walk ends there with above low
+    states = plant_run(model.SearchTwin(0), lambda cycle: 3.5, 1.0, 3000, hysteresis=10.0)
+    done_at = first_clock(states, lambda state: state[2])
+    assert states[done_at - 1] == (10, 0, True, False)
+    assert all(state == (11, 0, True, False) for state in states[done_at + 8:])

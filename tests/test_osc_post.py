@@ -42,7 +42,7 @@ def good_run(tmp_path_factory):
 def test_figures_of_a_known_run(good_run):
     values = osc.figures(good_run / "osc.raw", 1.8)
 
-    # the window from 25 to 40 us holds 1.5 periods of the 100 kHz ripple
+    # the window from 35 to 50 us holds 1.5 periods of the 100 kHz ripple
     ripple_mean = -2 / (3 * np.pi)
     assert values["amplitude_mv"] == pytest.approx(0.37 * (1 + 0.01 * ripple_mean), abs=2e-4)
     assert values["duty_pct"] == pytest.approx(47.0, abs=0.05)
@@ -89,7 +89,7 @@ def test_a_supply_that_does_not_match_the_run_fails(good_run):
 @pytest.mark.parametrize("options, message", [
     ({"t_done": None}, "v(done) never rises"),
     ({"t_done": 31e-6}, "at least 10 us needed"),
-    ({"code_glitch_at": 30e-6}, "v(code0) changes within the settled window"),
+    ({"code_glitch_at": 38e-6}, "v(code0) changes within the settled window"),
     ({"settled": 0.25}, "never reaches 0.3"),
 ])
 def test_runs_that_cannot_give_figures_fail(tmp_path, options, message):

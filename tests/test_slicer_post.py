@@ -17,18 +17,26 @@ SCRIPT = ROOT / "benches" / "slicer_post.py"
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+)$")
 
 
-def slicer_run(path, duty=0.5, vdd=1.8, stop=1.5e-6, per_cycle=64, glitch_at=None, name="v(clk_out)"):
-    """Raw file shaped like a slicer run: a clock of known duty after 0.2 us of idle high."""
+def slicer_run(path, duty=0.5, vdd=1.8, stop=1.5e-6, per_cycle=64, glitch_at=None, name="v(clk_out)",
+               own=18e-6, bias=5e-6, currents=("i(vslc)", "i(vislc)")):
+    """Raw file shaped like a slicer run: a clock of known duty after 0.2 us of idle high.
+
+    The slicer's own supply draws `own` with a 16 MHz ripple and 60 uA until 0.4 us, and the bias
+    current is `bias`.
+    """
     t = np.arange(int(round(stop * F_OSC * per_cycle)) + 1) / (per_cycle * F_OSC)
     clk = np.where(t < 0.2e-6, vdd, clock(t, duty, vdd=vdd))
     if glitch_at is not None:
         clk = np.where((t > glitch_at) & (t < glitch_at + 4e-9), 0.0, clk)
+    supply = np.where(t < 0.4e-6, -60e-6, -(own + 15e-6 * np.sin(2 * np.pi * F_OSC * t + 1.0)))
+    vectors = {"time": t, name: clk, currents[0]: supply, currents[1]: np.full_like(t, bias)}
     plot = Plot(
         title="synthetic slicer run",
         plotname="Transient Analysis",
         flags=["real"],
-        variables=[Variable("time", "time"), Variable(name, "voltage")],
-        vectors={"time": t, name: clk},
+        variables=[Variable("time", "time"), Variable(name, "voltage"),
+                   Variable(currents[0], "current"), Variable(currents[1], "current")],
+        vectors=vectors,
     )
     write_raw(path, [plot])
     return plot
@@ -48,6 +56,20 @@ def test_duty_of_a_known_clock(tmp_path, duty):
     assert values["duty_pct"] == pytest.approx(100 * duty, abs=0.05)
 
 
+def test_current_of_a_known_run(tmp_path):
+    # own supply and bias current add, each with its sign as ngspice writes it
+    slicer_run(tmp_path / "slicer.raw", own=18e-6, bias=5e-6)
+    assert slicer.figures(tmp_path / "slicer.raw", 1.8)["idd_ua"] == pytest.approx(23.0, abs=0.05)
+    slicer_run(tmp_path / "slicer.raw", own=9e-6, bias=2.5e-6)
+    assert slicer.figures(tmp_path / "slicer.raw", 1.8)["idd_ua"] == pytest.approx(11.5, abs=0.05)
+
+
+def test_missing_current_fails(tmp_path):
+    slicer_run(tmp_path / "slicer.raw", currents=("i(vsup)", "i(vislc)"))
+    with pytest.raises(slicer.SlicerBenchError, match="lacks i\\(vslc\\)"):
+        slicer.figures(tmp_path / "slicer.raw", 1.8)
+
+
 def test_idle_start_is_left_out(tmp_path):
     # the first 0.2 us hold the clock high, which would read as a long first cycle
     slicer_run(tmp_path / "slicer.raw", duty=0.45)
@@ -59,17 +81,20 @@ def test_script_prints_the_duty_from_the_run_folder(tmp_path):
     result = _run({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.6"})
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert len(lines) == 1
+    assert len(lines) == 2
     match = FIGURE.match(lines[0])
     assert match and match.group(1) == "duty_pct"
     assert float(match.group(2)) == pytest.approx(53.0, abs=0.05)
+    match = FIGURE.match(lines[1])
+    assert match and match.group(1) == "idd_ua"
+    assert float(match.group(2)) == pytest.approx(23.0, abs=0.05)
 
 
 def test_script_by_hand(tmp_path):
     slicer_run(tmp_path / "run.raw", duty=0.47)
     result = _run(args=["--raw", str(tmp_path / "run.raw"), "--vdd", "1.8"])
     assert result.returncode == 0, result.stderr
-    assert float(FIGURE.match(result.stdout.strip()).group(2)) == pytest.approx(47.0, abs=0.05)
+    assert float(FIGURE.match(result.stdout.splitlines()[0]).group(2)) == pytest.approx(47.0, abs=0.05)
 
 
 def test_glitching_clock_fails(tmp_path):
