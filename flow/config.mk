@@ -7,6 +7,8 @@ export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(abspath $(flow_dir)/../rtl/cauxo_search.sv)
 export SYNTH_HDL_FRONTEND = slang
+# The platform's OPENROAD_CLKGATE is a plain wire unless this is defined
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 export SDC_FILE = $(flow_dir)/constraint.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 62500
 
@@ -21,6 +23,9 @@ export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(flow_dir)/post_cts.tcl
 export CAUXO_SDC = $(SDC_FILE)
+
+# About 40 sinks at 16 MHz need no clkbuf_16, which would set most of the clock power
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4
 
 # floorplan
 export CORE_UTILIZATION = 40

@@ -9,7 +9,7 @@ set_clock_transition 0.15 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-set synchronous_inputs [get_ports {rst_n dwell[*]}]
+set synchronous_inputs [get_ports {rst_n en dwell[*] bypass warm start_code[*] start_fine}]
 set outputs [all_outputs]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]

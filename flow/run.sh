@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Runs the stock ORFS flow on cauxo_search and times the routed block at ss and ff.
+# Runs the stock ORFS flow on cauxo_search, times the routed block at ss and ff and
+# reports its power at ff_100C_1v95, the hot fast corner, where leakage is worst.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -17,7 +18,7 @@ fail() {
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold ORFS"
 
 rm -rf "$work"
-mkdir -p "$work/sta"
+mkdir -p "$work/sta" "$work/power"
 cd "$work"
 
 # Stock flow, with every result under build/flow. ORFS writes a few
@@ -36,6 +37,17 @@ for corner in ss_100C_1v60 ff_n40C_1v95; do
         || { tail -n 20 "sta/$corner.rpt" >&2; fail "STA at $corner failed"; }
     if grep -E '^Error' "sta/$corner.rpt" >&2; then
         fail "STA at $corner reported an error"
+    fi
+done
+
+# Power with en low (standby) and high, each in its own session
+for mode in standby:0 active:1; do
+    name=${mode%:*}
+    STA_LIBERTY=$lib_dir/sky130_fd_sc_hd__ff_100C_1v95.lib FLOW_RESULTS=$results SEARCH_EN=${mode#*:} \
+        sta -no_init -no_splash -exit "$root/flow/power.tcl" > "power/$name.rpt" 2>&1 \
+        || { tail -n 20 "power/$name.rpt" >&2; fail "power analysis ($name) failed"; }
+    if grep -E '^Error' "power/$name.rpt" >&2; then
+        fail "power analysis ($name) reported an error"
     fi
 done
 

@@ -15,9 +15,11 @@ fail() {
     exit 1
 }
 
-# Self-checking bench around the crystal model
+# Self-checking bench around the crystal model. The search's clock is gated off
+# in reset, so only --x-initial-edge turns rst_n's first low value into the
+# falling edge that resets the flops.
 verilator --lint-only -Wall "$rtl" > lint.log 2>&1 || { cat lint.log >&2; fail "lint of the search failed"; }
-verilator --binary --timing -j 1 --Mdir verilator --top-module cauxo_search_tb -o cauxo_search_tb \
+verilator --binary --timing --x-initial-edge -j 1 --Mdir verilator --top-module cauxo_search_tb -o cauxo_search_tb \
     "$root/tb/cauxo_search_tb.sv" "$rtl" > verilator_build.log 2>&1 \
     || { tail -n 40 verilator_build.log >&2; fail "the logic bench did not build"; }
 ./verilator/cauxo_search_tb > bench.log 2>&1 || { tail -n 20 bench.log >&2; fail "the logic bench did not finish"; }
