@@ -11,6 +11,9 @@ dwell, steps back up one code at the first low reading and raises ``done``. Beca
 its whole tail to one side, the tail current sets the amplitude and nothing clamps the crystal. A
 differential slicer squares xin − xout into ``clk_out``.
 
+The macro can be powered down, can square an external clock in bypass, and the search can start
+warm from the code of the last calibration and watches the crystal after ``done`` (see "Modes").
+
 The IP comes in two parts: the analog macro ``cauxo`` (cells/cauxo.spice and the cells it
 instantiates) and the search ``cauxo_search`` (rtl/cauxo_search.sv), which is synthesised with the
 integrator's logic and clocked by a slow search clock.
@@ -83,6 +86,14 @@ The analog macro ``cauxo``:
      - digital in
      - vdd or vss
      - fine range, from ``fine`` of the search
+   * - en
+     - digital in
+     - vdd or vss
+     - low powers every analog block down (see "Modes")
+   * - bypass
+     - digital in
+     - vdd or vss
+     - high, with en high, squares an external clock on xin (see "Modes")
    * - above
      - digital out
      - vdd or vss
@@ -106,7 +117,15 @@ The search ``cauxo_search``:
      - search clock, 0.25 to 2 MHz (1 MHz in every run here)
    * - rst_n
      - in
-     - low resets the search to code 31; each rising edge starts a new calibration
+     - low resets the search to code 31; each rising edge starts a new calibration. Tie it low
+       whenever en is low, so that a power-down always ends in a new calibration
+   * - en
+     - in
+     - the macro's en; gates the search's clock through sky130_fd_sc_hd__dlclkp_1
+   * - bypass, warm, start_code[4:0], start_fine
+     - in
+     - mode of the next calibration, taken at the first clock edge after rst_n rises. Hold them
+       steady from the fall of rst_n until that edge
    * - above
      - in
      - from the macro's ``above``, through a two-flop synchroniser
@@ -118,12 +137,14 @@ The search ``cauxo_search``:
      - to d0 to d4 and fine of the macro
    * - done
      - out
-     - the walk has ended and the code is final
+     - the walk has ended and clk_out can be used; falls when the crystal stops (see "Modes")
    * - weak_crystal
      - out
-     - ``above`` never rose within 16384 search clocks of reset (``weak`` in the benches)
+     - ``above`` never rose within 16384 search clocks of reset or of a restart (``weak`` in the
+       benches)
 
-Every bench drives d0 to d4 and fine through sky130_fd_sc_hd__buf_1 cells and reads ``above`` and
+The macro's ``above`` output goes to the search's ``above`` input, and the search's ``bypass`` and
+``en`` are the macro's own. Every bench drives d0 to d4 and fine through sky130_fd_sc_hd__buf_1 cells and reads ``above`` and
 ``clk_out`` into the same cell, as the integrator's logic would.
 
 Operating conditions
@@ -143,7 +164,8 @@ Operating conditions
      - −40 to 85 C
      - −40, 27 and 85 C
    * - Crystal
-     - 16 MHz, Rm up to 80 Ω, C0 3 pF; below about 60 Ω the fine range holds the window
+     - 16 MHz, Rm up to 80 Ω, C0 3 pF; below about 60 Ω the fine range holds the window; other
+       C0 as in "Crystal selection"
      - Q = 100 stand-in (Rm 80 Ω, Lm 85.8 µH, Cm 1.3 pF, C0 3 pF), and Rm 20 Ω for the fine range
    * - Pin capacitance, each of xin and xout
      - pad, ESD and board, about 1.5 pF
@@ -173,7 +195,7 @@ Every row of the specification is listed as signed off: the locked rows of
 signoff/cauxo.limits.toml and signoff/core.limits.toml, and the project's own rows in
 signoff/cauxo.toml. Min and max are taken over every corner, supply, temperature and sample that
 the row runs at, and typical is tt. Every figure comes from one clean-clone CI run (``.ci/run`` on
-commit 9455690, which ran ``signoff run signoff/core.toml`` and ``signoff run signoff/cauxo.toml``,
+commit abef8b1, which ran ``signoff run signoff/core.toml`` and ``signoff run signoff/cauxo.toml``,
 both ending SIGNOFF PASS). "Extracted" means that the core was simulated from its Magic extraction
 and every other block from its schematic. "Model" figures come from the envelope model fitted from
 block runs at the same corner, and "flow" figures from the routed search and OpenSTA.
@@ -192,80 +214,96 @@ block runs at the same corner, and "flow" figures from the routed search and Ope
      - Netlist
    * - rneg_full
      - −Re Z at 16 MHz, code 31; 3 corners at 1.6 and 1.98 V, −40 and 85 C
-     - 496.4
+     - 496.1
      -
-     - 767.7
+     - 767.2
      - Ω
      - ≥ 400
      - extracted
    * - rneg_cal
      - −Re Z at the found code, 1.6 V, 3 corners
-     - 241.6
-     - 273.4
-     - 300.2
+     - 241.4
+     - 273.3
+     - 300.0
      - Ω
      - ≥ 160
      - extracted
    * - rneg_cal_mc
      - as rneg_cal, 10 samples at tt
-     - 257.1
+     - 267.5
      -
-     - 273.2
+     - 282.0
      - Ω
      - ≥ 160
      - extracted
    * - amplitude
      - gate peak after calibration, 3 corners at their own supply and at 1.6 V
-     - 358.6
-     - 365.0
-     - 374.9
+     - 359.6
+     - 364.6
+     - 396.0
      - mV
      - 300 to 450
      - extracted
    * - amplitude_mc
      - as amplitude, 10 samples at tt, 1.6 V
-     - 352.2
+     - 366.4
      -
-     - 373.6
+     - 387.1
      - mV
      - 300 to 450
      - extracted
    * - amplitude_low_esr (own)
      - as amplitude with a 20 Ω crystal, ff_hot (fine code 9)
-     - 377.6
+     - 377.2
      -
-     - 377.6
+     - 377.2
      - mV
      - 300 to 450
      - extracted
    * - duty
      - clk_out duty cycle, 3 corners
-     - 49.56
-     - 49.63
-     - 50.41
+     - 50.06
+     - 50.31
+     - 50.81
      - %
      - 45 to 55
      - extracted
    * - duty_mc (own)
      - slicer alone at the calibrated swing, 30 samples at ff_hot
-     - 48.52
+     - 49.09
      -
-     - 50.76
+     - 50.93
      - %
      - 45 to 55
      - schematic
    * - supply
      - IP current after calibration, tt
      -
-     - 209.0
+     - 156.7
      -
      - µA
      - ≤ 500
      - extracted
+   * - supply_target (own)
+     - as supply, the budget of the modes
+     -
+     - 156.7
+     -
+     - µA
+     - ≤ 160
+     - extracted
+   * - slicer_current (own)
+     - slicer with its 5 µA bias input, at the calibrated swing, tt
+     -
+     - 24.8
+     -
+     - µA
+     - ≤ 25
+     - schematic
    * - function_typ
      - clk_out frequency after calibration, tt
      -
-     - 15.965
+     - 15.964
      -
      - MHz
      - 15.84 to 16.16
@@ -273,48 +311,120 @@ block runs at the same corner, and "flow" figures from the routed search and Ope
    * - function
      - as function_typ, 3 corners
      - 15.906
-     - 15.965
-     - 16.030
+     - 15.964
+     - 16.028
      - MHz
      - 15.84 to 16.16
      - extracted
    * - startup
      - supply ramp to 300 mV of gate amplitude, Q = 100 crystal
-     - 11.4
-     - 17.5
-     - 26.4
+     - 11.8
+     - 18.4
+     - 27.9
      - µs
      - ≤ 100
      - extracted
    * - stability
      - envelope variation after calibration, peak to peak
-     - 0.036
-     - 0.069
-     - 0.088
+     - 0.029
+     - 0.029
+     - 0.070
      - %
      - ≤ 5
      - extracted
+   * - warm_dwells (own)
+     - dwells from the jump at the first ``above`` to ``done``, warm start from code 10, tt
+     -
+     - 3
+     -
+     - dwells
+     - ≤ 3
+     - extracted
+   * - warm_amplitude (own)
+     - gate peak after the warm start, tt
+     -
+     - 364.6
+     -
+     - mV
+     - 300 to 450
+     - extracted
+   * - standby_current (own)
+     - macro's vdd current with en low, 3 corners
+     - 0.012
+     - 0.023
+     - 0.593
+     - µA
+     - ≤ 1
+     - extracted
+   * - standby_outputs (own)
+     - clk_out and ``above`` left high with en low, 3 corners
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - extracted
+   * - bypass_duty (own)
+     - clk_out duty in bypass, square and AC-coupled sine on xin, 3 corners
+     - 49.66
+     - 50.45 to 50.99
+     - 52.09
+     - %
+     - 45 to 55
+     - extracted
+   * - bypass_current (own)
+     - macro's vdd current in bypass, square and sine, tt
+     - 35.3
+     -
+     - 36.9
+     - µA
+     - ≤ 40
+     - extracted
+   * - bypass_settle (own)
+     - entry to bypass from power-down until the duty holds, sine through 100 pF, Rf at −40 C, ss_cold
+     -
+     - 43.3
+     -
+     - µs
+     - ≤ 64
+     - extracted
+   * - drive_calibrated (reported)
+     - crystal drive level after calibration, Rm 80 Ω, 3 corners
+     - 22.4
+     - 22.4
+     - 26.2
+     - µW
+     - none
+     - extracted
+   * - drive_full (reported)
+     - crystal drive level at code 31 before the first step, 3 corners
+     - 68.7
+     - 75.7
+     - 79.6
+     - µW
+     - none
+     - extracted
    * - pn_floor (stretch)
      - phase-noise floor of the clock, an estimate from ``.noise`` (see below)
-     - −150.5
-     - −149.4
-     - −148.2
+     - −151.6
+     - −149.9
+     - −149.1
      - dBc/Hz
      - ≤ −140
      - extracted
    * - det_error (reported)
      - detector trip minus (vref − vcm), untrimmed, 3 corners
-     - −4.19
-     - −1.46
-     - +1.15
+     - −4.42
+     - −1.05
+     - +1.24
      - mV
      - none
      - schematic
    * - cmp_offset (reported)
      - spread of the trip as 3σ about the mean, 16 samples at tt
-     - −9.4
+     - −9.6
      -
-     - +7.8
+     - +6.1
      - mV
      - none
      - schematic
@@ -344,25 +454,25 @@ block runs at the same corner, and "flow" figures from the routed search and Ope
      - RTL
    * - model_amplitude
      - model amplitude against the transistors, Q = 100 crystal, 3 corners
-     - 0.39
-     - 0.39
-     - 3.67
+     - 0.44
+     - 0.44
+     - 6.17
      - %
      - ≤ 10
      - model
    * - model_startup (stretch)
      - model start-up to 90% of final amplitude, full-Q crystal (Rm 80 Ω, Cm 7 fF), 3 corners
      - 0.721
-     - 0.791
+     - 0.792
      - 0.894
      - ms
      - ≤ 2
      - model
    * - model_window (own)
      - model amplitude after calibration, full-Q crystal, Rm 20 to 80 Ω, dwell 4096 at 1 MHz, 3 corners
-     - 340.0
+     - 342.0
      -
-     - 380.6
+     - 380.3
      - mV
      - 300 to 450
      - model
@@ -377,7 +487,7 @@ block runs at the same corner, and "flow" figures from the routed search and Ope
    * - setup_slow
      - setup slack at ss_100C_1v60, 5% derate, 16 MHz
      -
-     - 9.393
+     - 9.411
      -
      - ns
      - ≥ 0
@@ -385,7 +495,7 @@ block runs at the same corner, and "flow" figures from the routed search and Ope
    * - hold_slow
      - hold slack at ss_100C_1v60, 5% derate
      -
-     - 0.654
+     - 0.579
      -
      - ns
      - ≥ 0
@@ -393,7 +503,7 @@ block runs at the same corner, and "flow" figures from the routed search and Ope
    * - setup_fast
      - setup slack at ff_n40C_1v95, 5% derate, 16 MHz
      -
-     - 9.808
+     - 9.812
      -
      - ns
      - ≥ 0
@@ -401,16 +511,40 @@ block runs at the same corner, and "flow" figures from the routed search and Ope
    * - hold_fast
      - hold slack at ff_n40C_1v95, 5% derate
      -
-     - 0.168
+     - 0.171
      -
      - ns
      - ≥ 0
      - flow
+   * - search_standby_leakage (reported)
+     - search's leakage at ff_100C_1v95, en low
+     -
+     - 3401.8
+     -
+     - nW
+     - none
+     - flow
+   * - search_standby_clock (reported)
+     - search's clock power with en low, 2 MHz, ff_100C_1v95
+     -
+     - 62.8
+     -
+     - nW
+     - none
+     - flow
+   * - search_active_clock (reported)
+     - search's clock power with en high, 2 MHz, ff_100C_1v95
+     -
+     - 6768.6
+     -
+     - nW
+     - none
+     - flow
    * - rneg_full (core)
      - as rneg_full, signoff/core.toml
-     - 496.4
+     - 496.1
      -
-     - 767.7
+     - 767.2
      - Ω
      - ≥ 400
      - extracted
@@ -452,26 +586,28 @@ The osc runs of the CI run named above, at each corner's own supply, extracted, 
      - pn_floor
    * - tt, 1.8 V
      - 10
-     - 0.743 V
+     - 0.741 V
      - −170.9 dBc/Hz
-     - −149.4 dBc/Hz
-     - −149.4 dBc/Hz
+     - −149.9 dBc/Hz
+     - −149.9 dBc/Hz
    * - ss_cold, 1.6 V
      - 13
-     - 0.754 V
-     - −173.0 dBc/Hz
-     - −150.6 dBc/Hz
-     - −150.5 dBc/Hz
+     - 0.753 V
+     - −172.8 dBc/Hz
+     - −151.7 dBc/Hz
+     - −151.6 dBc/Hz
    * - ff_hot, 1.98 V
-     - 8
-     - 0.728 V
-     - −169.1 dBc/Hz
-     - −148.2 dBc/Hz
-     - −148.2 dBc/Hz
+     - 9
+     - 0.804 V
+     - −169.5 dBc/Hz
+     - −149.2 dBc/Hz
+     - −149.1 dBc/Hz
 
-The slicer sets the floor, about 21 dB above the gate's part. At tt its own input noise is
-25.2 nV/√Hz, and a slicer alone at the same bias, driven by a differential source, gives the same
-figure (a hand run, not part of CI). The estimate takes both densities at 16 MHz and leaves out the
+The slicer sets the floor, about 21 dB above the gate's part. At 16 MHz its own input noise, from
+a short ``.noise`` deck of the slicer alone (a hand run, not part of CI), is 24.1, 19.6 and
+28.8 nV/√Hz at tt, ss_cold and ff_hot, against 25.5, 22.3 and 28.9 nV/√Hz for the slicer of 90 µA
+that it replaced, whose floor in the CI run of commit 9455690 was −149.4, −150.5 and −148.2 dBc/Hz.
+The estimate takes both densities at 16 MHz and leaves out the
 slicer's wideband noise that the crossing folds down, so the real floor can be higher.
 
 Choosing dwell
@@ -496,12 +632,13 @@ Status outputs
 
 ``done`` rises when the walk ends, on the same search clock edge as the last code change. That is
 one step above the first code at which ``above`` read low, or fine code 1 if ``above`` is still
-high there (a crystal of very low Rm). ``done`` stays high until the next reset, and the code no
-longer changes.
+high there (a crystal of very low Rm). After ``done`` the search keeps watching ``above`` (see
+"Monitor" under "Modes"), and ``done`` falls only when the crystal has stopped.
 
 ``weak_crystal`` rises when ``above`` has not been seen high within 16384 search clocks of reset
-(16.4 ms at 1 MHz). The code then stays at 31 and ``done`` stays low. It reports a missing,
-shorted or too lossy crystal, and the clock must not be used.
+or of a restart by the monitor (16.4 ms at 1 MHz). The code then stays at 31 and ``done`` is low.
+It reports a missing, shorted or too lossy crystal, and the clock must not be used. Only a new
+rst_n clears it.
 
 When the clock is ready
 -----------------------
@@ -515,9 +652,10 @@ start earlier, as the walk below shows. With ``weak_crystal`` high the clock mus
 
 Before ``done``, clk_out already runs at the crystal's frequency. The search never stops the
 amplifier, and each step changes the tail by one code, so the amplitude moves by a few percent at a
-time and the slicer keeps squaring it. In the tt run named below, clk_out ran steadily from 17.0 µs
-after the supply ramp began, its duty stayed inside 45 to 55% from 19.6 µs on, and ``done`` rose
-at 204.5 µs, when the code stepped back up to 10 after 22 steps down.
+time and the slicer keeps squaring it. In the tt run named below, clk_out ran steadily from 18.0 µs
+after the supply ramp began (en and rst_n rise at 2 µs), its duty stayed inside 45 to 55% from
+24.0 µs on, and ``done`` rose at 205.5 µs, when the code stepped back up to 10 after 22 steps
+down.
 
 .. list-table::
    :header-rows: 1
@@ -527,25 +665,178 @@ at 204.5 µs, when the code stepped back up to 10 after 22 steps down.
      - Frequency
      - Duty
    * - mean of each step while the code went from 30 down to 9
-     - 15.962 to 15.967 MHz
-     - 47.8 to 51.3%
-   * - every whole cycle from 19.6 µs until ``done``
-     - periods of 61.0 to 64.5 ns while the code steps
-     - 45.1 to 53.4%
+     - 15.959 to 15.968 MHz
+     - 48.4 to 52.3%
+   * - every whole cycle from 24.0 µs until ``done``
+     - periods of 58.3 to 64.5 ns while the code steps
+     - 45.3 to 53.9%
    * - after ``done`` (the osc bench's figures)
-     - 15.965 MHz
-     - 49.6%
+     - 15.964 MHz
+     - 50.3%
 
 No code step dropped or added a pulse. The spread of single cycles is mostly the 2 ns time step of
-the transient: in a hand run of the same bench before CI (``signoff sim signoff/cauxo.toml osc
---corner tt --at vdd=1.8 --samples 0``), the crossings of xin − xout gave periods of 62.49 to
-62.69 ns over the walk. The step at code 31 is left out of the first row because it holds the
-start-up, where the duty rises from 20% as the swing grows.
+the transient: in a hand run of the same bench with the previous slicer (``signoff sim
+signoff/cauxo.toml osc --corner tt --at vdd=1.8 --samples 0``), the crossings of xin − xout gave
+periods of 62.49 to 62.69 ns over the walk. The step at code 31 is left out of the first row
+because it holds the start-up, where the duty rises from about 10% as the swing grows.
 
 These figures come from the tt osc run (1.8 V) of the CI run named under "Electrical
 characteristics", measured with ``python3 benches/clock_ready.py --raw
 build/signoff/cauxo/spec/osc/tt/osc.raw --vdd 1.8``, which prints the clock of every step as a
 table.
+
+Modes
+-----
+
+The macro has four modes, set by en and bypass, and the search adds a warm start and a monitor to
+its calibration. The integrator ties the search's rst_n low whenever en is low, so that leaving
+a power-down always starts a new calibration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 80
+
+   * - en
+     - bypass
+     - Mode
+   * - 0
+     - either
+     - power-down: every mirror cut, clk_out and ``above`` low, vdd draws leakage only
+   * - 1
+     - 0
+     - oscillator: calibration from reset, then the monitor
+   * - 1
+     - 1
+     - bypass: the core is off (the search holds code 0), the detector is off, and the slicer
+       squares an external clock on xin
+
+Power-down
+  With en low the bias cell cuts iref, idet and islc. The current into the ibias pin still flows
+  to vss through the input diode, not from vdd. Every node that drives a gate in the slicer and in
+  the detector's decision stage is pulled to a rail, so no inverter sits at mid-supply, and clk_out
+  and ``above`` are held low. The macro's standby current, the row standby_current, was
+  0.023, 0.012 and 0.593 µA at tt, ss_cold and ff_hot, taken from a transient 5 to 10 µs after the supply ramp
+  with en low. At ff_hot almost all of it is the off current of the core's lvt mirror still
+  charging xout, and it keeps falling after the window. The search's own standby power is its
+  leakage, 3401.8 nW at ff_100C_1v95 from OpenSTA on the routed netlist (about 1.7 µA at
+  1.95 V), and 62.8 nW of clock power with en low against 6768.6 nW with en high, both at
+  a 2 MHz search clock. After en rises the bias outputs settle within about 50 ns, and the
+  calibration runs as from reset.
+
+Bypass
+  With en high, bypass high and rst_n released, the search holds code 0 and fine 0, which leaves
+  the amplifier without tail current, and the bias cell cuts iref and idet. xout is switched to
+  vcm and xin is re-centred on vcm through about 65 kΩ, so the slicer compares xin with vcm. An
+  AC-coupled clock then needs no DC level of its own, and a DC-coupled square needs no settling.
+  ``done`` rises 128 search clocks after reset (64 µs at 2 MHz), which covers the settling of an
+  AC-coupled clock from a power-down. The monitor and weak_crystal are off in bypass.
+
+  Accepted inputs are a square of full vdd swing with edges of 1 ns or less, DC coupled, and a sine
+  of at least 0.17 V peak at xin, AC coupled through 100 pF or less. A DC-coupled sine must be
+  centred within about 0.1 V of vcm. The source must drive the 13.5 pF on xin and, for a
+  DC-coupled square, the re-centring resistor. The rows, from the CI run:
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 40 15 15 15 15
+
+     * - Row
+       - tt
+       - ss_cold
+       - ff_hot
+       - Limit
+     * - bypass_duty, square through 50 Ω (%)
+       - 51.0
+       - 49.7
+       - 52.1
+       - 45 to 55
+     * - bypass_duty, 0.2 V sine through 50 Ω and 100 pF (%)
+       - 50.5
+       - 50.8
+       - 49.7
+       - 45 to 55
+     * - bypass_current, square and sine (µA)
+       - 35.3 and 36.9
+       -
+       -
+       - ≤ 40
+     * - bypass_settle, from power-down with the sine, Rf at −40 C (µs)
+       -
+       - 43.3
+       -
+       - ≤ 64
+
+Warm start
+  With warm high at reset and the code of the last calibration on start_code and start_fine, the
+  search holds code 31 until the first ``above``, then jumps to one code above the start code and
+  walks from there. A crystal that has not changed ends three dwells later (one above the start
+  code, the start code, one below it, then back up), against about 22 dwells from code 31. If the
+  first sample after the jump is low, the crystal needs more current than before: the code steps
+  up one a dwell, from fine 31 on into coarse 8, and the first high sample sets ``done``. A start
+  code that a cold walk can never end on (coarse below 8, fine 0, fine above 29) starts a cold
+  walk. The warm osc run at tt, started from code 10, ended in 3 dwells at code
+  10 with 364.6 mV (rows warm_dwells and warm_amplitude).
+
+Monitor
+  After ``done`` the search samples ``above`` at the end of every dwell. A walk ends on a low
+  reading, so at the found code ``above`` must first rise through the detector's hysteresis
+  (4.5 mV of amplitude). When the found code leaves the amplitude inside it, the first sample after
+  ``done`` is low, and the code steps up once more, which a step always clears. The amplitude
+  therefore ends below the trip plus one step plus the hysteresis. After that first sample, two
+  low samples in a row
+  restart the walk at code 31, with the found code as a warm start. ``done`` stays high through the
+  restart while the crystal still oscillates, because clk_out stays usable. If ``above`` has not
+  come back within 1024 search clocks of the restart, ``done`` falls, and weak_crystal rises at
+  16384 clocks. A dip of ``above`` for one dwell does not restart the walk. In the model, with the
+  full-Q crystal at dwell 4096 and 1 MHz, a crystal whose Rm rises from 80 to 120 Ω just after
+  calibration ends back in the window at every corner, 25 to 37 ms later (doc/model.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Sequence
+     - Timing in search clocks
+   * - cold calibration
+     - code 31 until ``above`` (start-up), then one dwell a step, about 22 dwells
+   * - warm calibration, crystal unchanged
+     - start-up, then 3 dwells
+   * - bypass
+     - ``done`` 128 clocks after rst_n rises
+   * - monitor restart
+     - after 2 low samples, 2 dwells; ``done`` falls 1024 clocks after the restart if ``above``
+       stays low
+   * - no crystal or a stopped one
+     - weak_crystal 16384 clocks after reset or after the restart
+
+Crystal selection
+-----------------
+
+The negative resistance at code 31 falls with the crystal's C0. The table gives −Re Z of core and
+load at 16 MHz at code 31 against C0 at the worst point of rneg_full (ss, high R and MIM, 85 C,
+1.6 V) and at tt (1.8 V, 27 C), on the extracted core, and the largest Rm that keeps a margin of
+five at the worst point. It comes from ``make crystal``, which sweeps the rneg bench's ``c0_pf``
+(run by hand on commit abef8b1, the commit of the CI run).
+
+====== ============================ ===================== =====================
+C0     -Re Z, worst point (Ohm)      -Re Z, tt (Ohm)       Largest Rm (Ohm)
+====== ============================ ===================== =====================
+1 pF   784.0                        1069.7                157
+2 pF   618.0                        811.1                 124
+3 pF   496.1                        628.5                 99
+4 pF   405.2                        497.7                 81
+5 pF   336.1                        402.0                 67
+6 pF   282.7                        330.5                 57
+7 pF   240.7                        275.9                 48
+====== ============================ ===================== =====================
+
+The drive level of the crystal is Rm times the mean square of its motional current. At a given
+swing that current is set by the load network, not by Cm, so the Q = 100 bench gives the drive
+of a full-Q crystal of the same Rm. The osc runs at the three corners of the CI run named under
+"Electrical characteristics" gave 22.4 to 26.2 µW after
+calibration and 68.7 to 79.6 µW at code 31 over the last microsecond before the walk's first
+step, where the drive is highest, with Rm = 80 Ω. A crystal's maximum drive level must exceed the
+second figure, because every calibration starts at code 31.
 
 Curves
 ------

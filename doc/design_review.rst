@@ -268,3 +268,118 @@ into.
      - ``make build`` depends on ``make layout``, which draws and extracts the core in about
        three seconds.
      - ``make tb`` on a clean clone
+
+Review of the specification as built
+------------------------------------
+
+The landing that completed the specification was read as a designer would read it, and held-out
+cases ran on the drawn core in a scratch copy (crossings, crystals of 25 and 60 Ω at five corners,
+a C0 of 5 pF, a reset in mid-walk and ten mismatch draws of another seed). Every row held there.
+These are the faults the reading showed and what we did about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Magic writes each merged group of the extracted core as one device with m and the kit's
+       mult stays 1, so every mismatch sample drew the pair's offset and each DAC group's error
+       as if the group were one finger, √8 to √32 too large.
+     - misleads the mismatch rows
+     - layout/extract.tcl writes mult equal to m on every kit device that it merges (16 of the
+       26 devices of the core).
+     - amplitude_mc and rneg_cal_mc, before and after in the README
+   * - B2
+     - The osc bench's operating point after the walk had no guard against a false solution of
+       the poly resistors, which the rneg bench met at two codes.
+     - may mislead rneg_cal and pn_floor
+     - The osc bench solves a false point again with a 1 GΩ shunt and stops the run before
+       rneg_ohm and pn_floor_dbc if xin or xout stays more than 0.3 V from vcm, or if the held
+       code differs from the one the walk found. The model's fit got the same retry after it met
+       such a point at ff_hot.
+     - rneg_cal, rneg_cal_mc, pn_floor (every osc run prints rshunt_ohm and code_op)
+   * - B3
+     - With C0 = 5 pF, −Re Z at code 31 falls below 400 Ω, and the datasheet gave no way to
+       choose a crystal of another C0 or Rm.
+     - misleads an integrator
+     - The rneg bench takes C0 as the parameter ``c0_pf``. ``make crystal`` sweeps C0 from 1 to
+       7 pF at the worst point of rneg_full and at tt, and the datasheet's crystal-selection
+       table gives the largest Rm with a margin of five for each C0. The osc bench prints the
+       crystal's drive level after calibration and at code 31.
+     - ``make crystal``; rows drive_calibrated and drive_full (reported)
+   * - B4
+     - The slicer drew about 90 µA of the 209 µA at tt, and its own noise set the clock's floor.
+     - costs supply and pn_floor
+     - The slicer was redesigned for 25 µA with its bias input. Its pair keeps its gm at a
+       quarter of the current in moderate inversion, and the loads and the NMOS mirror run at
+       high overdrive with long L, so the input-referred noise at 16 MHz fell at tt and ss_cold
+       and held at ff_hot.
+     - own rows supply_target (160 µA) and slicer_current (25 µA); pn_floor, duty, duty_mc
+   * - B5
+     - CI took 36.2 minutes on 8 cores against the aim of 30.
+     - misses the CI aim
+     - The new benches are short (standby, bypass and the settling run take seconds to two
+       minutes each, the warm osc run a third of a cold one). The drawn blocks, whose extraction
+       merges units, are the remedy planned next. The CI time is recorded in the README.
+     - CI wall and CPU time in the README
+
+Review of the modes
+-------------------
+
+The plan's sections on the modes and the drawn IP were read against the landed project before the
+modes were built. MD3 goes with the drawing of the detector.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - MD1
+     - A warm walk that steps up once and sets ``done`` never passes fine 31, so a crystal that
+       now needs more current restarts forever, and a stale start code of 0 lands on coarse 1
+       with almost no swing.
+     - ``done`` with no clock, or below the window
+     - Until a warm walk has seen a high sample after its jump, each low sample steps the code
+       up, from fine 31 into coarse 8, and a high sample after such a step sets ``done``. A
+       start code that a cold walk can never end on (coarse below 8, fine 0, fine above 29)
+       starts a cold walk.
+     - logic bench cases (up-walk, fine 27 into coarse 8, stale coarse 0, 7, fine 0, 30, 31); the
+       model's record with Rm rising from 80 to 120 Ω; own rows warm_dwells and warm_amplitude
+   * - MD2
+     - After a crystal stops, the monitor restarts after two dwells, and ``done`` would stay high
+       until the 16384-clock timeout, up to 70 ms with no clock.
+     - a microcontroller hangs on a dead clock
+     - ``done`` falls when a restart sees no ``above`` within 1024 search clocks. weak_crystal
+       still rises at the timeout. The first CI run of the monitor showed that its first low
+       sample after a walk can come from the detector's hysteresis rather than from a stopped
+       crystal, so that sample steps the code up once more (doc/failures.rst, "Monitor
+       restarting at the found code").
+     - logic bench cases "crystal stops after done" (``done`` falls exactly 1024 clocks after the
+       restart, weak_crystal 16384 after it) and "found code inside the hysteresis";
+       rneg_cal_mc and amplitude_mc
+   * - MD4
+     - In bypass the core's reference unit would sink iref at code 0, and in standby the search's
+       flops, clocked in reset, draw power that no analog bench sees.
+     - misleads two currents
+     - The bias cell cuts iref and idet in bypass. The search's clock passes an enable gate that
+       the flow maps to sky130_fd_sc_hd__dlclkp_1, and the flow prints the search's standby
+       leakage and clock power from OpenSTA at ff_100C_1v95.
+     - own rows bypass_current and standby_current; the flow's figures standby_leakage_nw,
+       standby_clock_nw and active_clock_nw
+   * - MD5
+     - A bypass bench that starts xout at 0 V settles for over 100 µs at ss_cold before its
+       window, which costs about 33 CPU-minutes for six runs.
+     - costs CI time
+     - The bypass deck starts both pins at vcm, where the bypass switches hold them, and runs
+       15 µs. The entry from power-down runs once at ss_cold with Rf at its −40 C value, as the
+       row bypass_settle, whose figure sets the search's count of 128 clocks.
+     - bypass_duty, bypass_current, bypass_settle; CI time in the README

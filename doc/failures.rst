@@ -126,5 +126,59 @@ False operating point in the rneg code sweep
   code 25 at 1.6 V in spite of the 1 TΩ shunt, and read −153 and −183 Ω. The bench now checks xin
   against vcm after the operating point, solves a false point again with a 1 GΩ shunt (0.4 Ω of
   change on a normal point), and prints no rneg_ohm if it stays false, so the run fails. The osc
-  bench's operating point after the walk has no such check. A false point there would give a
-  negative rneg_cal and fail its row.
+  bench's operating point after the walk now has the same check, and it also stops the run when
+  the code that the operating point holds differs from the one the walk found.
+
+Bias outputs 0.9 % low through a drain switch
+  The first power-down of the bias cell put a series switch under the 10 µA sink into the PMOS
+  diode. Under the body effect it sat in saturation and took 0.17 V of the sink's drain, and every
+  output lost 0.9 % at tt. The sink's gate is switched instead, with a pull-down behind it.
+
+Bias slow to start at ss_cold
+  With standard-VT gate switches, whose gates see only 0.81 and 0.67 V at ss, −40 C and 1.6 V,
+  iref took 1.18 µs to reach 99 % after en rose. The NMOS of both gate switches and the PMOS of the
+  sink's switch are lvt, and the outputs settle within about 50 ns at every corner.
+
+Slicer current stolen in bypass
+  An lvt PMOS in the switch between the mirror gate and the iref and idet outputs leaked about
+  80 nA into the gate node in bypass at ff_hot, which took 1.6 % from islc. A standard-VT
+  0.42/0.5 µm PMOS replaced it, and islc in bypass equals its value in operation.
+
+above raised at every enable
+  The detector's first power-down pulled compare to vdd with the mirror. At enable compare then
+  started above the trip and took about 3 µs to come down, and ``above`` was high meanwhile. In
+  the tt osc run the search saw it, walked at once and stopped at code 31 with ``done`` after one
+  dwell. compare is now pulled to vss. That first drew 27 µA in standby from vdd through MC, the
+  pair and compare, so MC's gate now comes from the detector's own enable. RL gets a switch that
+  opens in power-down, because compare at vss and the mirror at vdd would put the supply across
+  it.
+
+above stuck high at ss_cold through RL's switch
+  RL's switch was first a standard NMOS of minimum size. At ss, −40 C and 1.6 V its gate drive
+  over the mirror node is about 0.9 V, near its threshold, and the hysteresis current through the
+  switch and RL raised the hysteresis until ``above`` never fell in the det bench. The NMOS is
+  now lvt and 1 µm wide, and det_error is within the bench's resolution of its value before
+  (−1.05, +1.24 and −4.42 mV at tt, ss_cold and ff_hot in ``signoff sim signoff/cauxo.toml det
+  --samples 0``).
+
+False operating point in the model's fit at ff_hot
+  With the new slicer and detector, the fit's network settled at fine code 4 at ff_hot with xout
+  at 1.18 V and xin at 0.94 V, although the rneg bench put both at 0.94 V at the same code and
+  corner, and ``make model`` stopped on the fit's own check. The fit's control block now solves
+  such a point again with a 1 GΩ shunt, as the rneg and osc benches do, and the check still fails
+  a point that stays false. ``make model`` then ran at all three corners.
+
+Monitor restarting at the found code
+  In the first clean-clone CI run of the modes, two of the ten mismatch samples at tt and 1.6 V
+  (samples 4 and 8 of rneg_cal_mc and amplitude_mc) failed because the code changed after
+  ``done``: two dwells after ``done`` the monitor restarted the walk at code 31, and the warm walk
+  ended at the same code and restarted again. A walk ends on a low sample, so ``above`` is low
+  when the code steps back up, and it must then rise through the detector's 4.5 mV of hysteresis.
+  Where the found code leaves the amplitude inside that band, ``above`` stays low for good and the
+  monitor read a stopped crystal. The monitor now takes its first low sample after a walk as that
+  case and steps the code up once more, which clears the band because a step is larger than the
+  hysteresis, and only then counts low samples. The amplitude then ends below the trip plus one
+  step plus the hysteresis. The logic bench's plant now has hysteresis, and its case "found code
+  inside the hysteresis" failed four checks on the previous search and passes on the new one. The
+  osc bench runs one dwell longer after ``done`` and measures from 18 µs after it, so that the
+  extra step has settled.
