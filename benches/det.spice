@@ -45,30 +45,34 @@ Bcos fund_cos 0 V = (v(xin)-v(vcm))*cos(2*pi*f0*time)
 tran 1n 27u 0 3n
 meas tran t_coarse when v(above)=$&vhalf fall=1 from=4u
 meas tran a_coarse find v(env) at=t_coarse
-let fine_high = a_coarse + 0.03
-let fine_start = a_coarse + 0.014
+let fine_high = a_coarse + 0.06
+let fine_start = a_coarse + 0.024
 let fine_stop = a_coarse + 0.002
 set fine_high = $&fine_high
 set fine_start = $&fine_start
 set fine_stop = $&fine_stop
 destroy all
 
-* fine ramp, 0.25 mV/us through the coarse trip
-* Lag puts the coarse trip 6 to 8 mV low, so the fine ramp starts 14 mV
-* above it. A trip outside the ramp fails the measure. Halving this
-* rate (run with reltol 1e-4 and 1 ns steps) raised the trip by 0.18 to
-* 0.21 mV at tt, ss_cold and ff_hot, so the lag in error_mv is about 0.4 mV.
+* fine ramp, 0.37 mV/us through the coarse trip
+* Lag puts the coarse trip 6 to 12 mV low, so the fine ramp starts 24 mV
+* above it, after 2 us at 60 mV above it so that above is high before the
+* ramp, and 10 us at the ramp's first level. The extracted detector, started
+* 30 and 14 mV above its trip with 4 us of settling, fell back low during
+* that start and never rose again. A trip outside the ramp fails the
+* measure. On the schematic, halving the earlier rate of 0.25 mV/us (run
+* with reltol 1e-4 and 1 ns steps) raised the trip by 0.18 to 0.21 mV at tt,
+* ss_cold and ff_hot.
 alterparam l0 = $fine_high
 alterparam l1 = $fine_start
 alterparam l2 = $fine_stop
 alterparam t0 = 2u
 alterparam t1 = 2.5u
-alterparam t2 = 6.5u
-alterparam t3 = 54.5u
-alterparam t4 = 55u
+alterparam t2 = 12.5u
+alterparam t3 = 72.5u
+alterparam t4 = 73u
 reset
-tran 1n 55u 0 3n
-meas tran t_trip when v(above)=$&vhalf fall=1 from=8.5u to=54.5u
+tran 1n 73u 0 3n
+meas tran t_trip when v(above)=$&vhalf fall=1 from=14.5u to=72.5u
 meas tran a_source find v(env) at=t_trip
 let t_from = t_trip - 2*period
 let t_to = t_trip + 2*period

@@ -1,4 +1,6 @@
 * cauxo_bias: bench current mirrored to the core, detector and slicer
+* Drawn by layout/bias.tcl. These are the devices that LVS compares, with no wire loads,
+* because the benches simulate the extraction of the drawn bias cell.
 .subckt cauxo_bias vdd vss ibias en bypass iref idet islc
 
 * mode decode, minimum devices
@@ -15,6 +17,8 @@ XLRP refon refon_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XLRN refon refon_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input diode, 10 uA from the bench
+* The NMOS units are drawn in one row, MN0a MN1a MN1b MN0b between dummies, and the PMOS units
+* in another, MP1a MP0a MP2 MP3 MP0b MP1b between dummies.
 * two 2/2 um units: long L for output resistance, about 0.15 V of overdrive
 * It stays on in power-down, so the integrator's current still flows to vss.
 XMN0a ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -68,19 +72,4 @@ XPD1 iref refon_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.12
 XPD2 idet refon_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPD3 islc en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire loads
-Cw_en en vss 3f
-Cw_bypass bypass vss 3f
-Cw_en_n en_n vss 2f
-Cw_bypass_n bypass_n vss 1f
-Cw_nand_mid nand_mid vss 0.5f
-Cw_refon refon vss 2f
-Cw_refon_n refon_n vss 3f
-Cw_ibias ibias vss 5f
-Cw_sinkgate sinkgate vss 3f
-Cw_pgate pgate vss 8f
-Cw_refgate refgate vss 5f
-Cw_iref iref vss 10f
-Cw_idet idet vss 10f
-Cw_islc islc vss 10f
 .ends cauxo_bias

@@ -18,7 +18,12 @@ XLON on on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * code, which put that much error on the trip. CC and RB re-centre xin on vcm
 * with a 2 us time constant, short against an 8 us dwell. 6 pF against about
 * 0.1 pF of M1 gate keeps the loss near 1.5%, which the trip bench includes.
-XCC sense xin sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+* The 6 pF are four 27.5 um squares, because the MIM generator draws at most
+* 30 um a side.
+XCC1 sense xin sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCC2 sense xin sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCC3 sense xin sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCC4 sense xin sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 XRB sense vcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=60
 
 * bias diode, 16 units of 0.31 uA from the 5 uA input
@@ -100,8 +105,12 @@ XM2 compare vref hold vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48
 XMC vdd on xdrain vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * hold capacitor, 5.4 pF
-* 3 to 4 mV of ripple at the trip, and the tail discharges it at 0.46 V/us
-XCH hold vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+* 3 to 4 mV of ripple at the trip, and the tail discharges it at 0.46 V/us.
+* Four 26 um squares, for the generator's 30 um side.
+XCH1 hold vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCH2 hold vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCH3 hold vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCH4 hold vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * comparison filter
 * RL returns compare to mirror, which is where compare sits at the trip, so
@@ -155,31 +164,4 @@ XPD ib on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=
 XPUM mirror on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPDC compare on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPUS stage on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* estimated wire loads
-Cw_vdd vdd vss 20f
-Cw_xin xin vss 10f
-Cw_vcm vcm vss 10f
-Cw_sense sense vss 5f
-Cw_vref vref vss 10f
-Cw_ib ib vss 15f
-Cw_hold hold vss 8f
-Cw_mirror mirror vss 10f
-Cw_feed feed vss 5f
-Cw_compare compare vss 8f
-Cw_rl_end rl_end vss 1f
-Cw_xdrain xdrain vss 3f
-Cw_stage stage vss 3f
-Cw_hyst1 hyst1 vss 1f
-Cw_hyst2 hyst2 vss 1f
-Cw_hyst3 hyst3 vss 1f
-Cw_hyst4 hyst4 vss 1f
-Cw_above above vss 5f
-Cw_above_n above_n vss 2f
-Cw_en en vss 3f
-Cw_bypass bypass vss 3f
-Cw_bypass_n bypass_n vss 1f
-Cw_nand_mid nand_mid vss 0.5f
-Cw_on_n on_n vss 2f
-Cw_on on vss 4f
 .ends cauxo_det

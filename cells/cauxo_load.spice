@@ -1,8 +1,9 @@
 * cauxo_load: feedback resistor and the two load capacitors
 .subckt cauxo_load vss xin xout
 
-* Rf, four 44 um segments of 2 kOhm/sq poly, about 1 MOhm
+* Rf, four 44 um segments of 2 kOhm/sq poly, 1.3 MOhm at tt in the kit's model (the load bench)
 * high enough that its loss across the crystal stays near 1% of the negative resistance
+* The layout's two dummy segments have both ends on vss, so LVS drops them and they are not written.
 XRf1 xout rf1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=44
 XRf2 rf1 rf2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=44
 XRf3 rf2 rf3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=44
@@ -26,10 +27,4 @@ XC2f xout vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XC2g xout vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XC2h xout vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
-* estimated wire loads
-Cw_xin xin vss 100f
-Cw_xout xout vss 100f
-Cw_rf1 rf1 vss 2f
-Cw_rf2 rf2 vss 2f
-Cw_rf3 rf3 vss 2f
 .ends cauxo_load

@@ -1,4 +1,6 @@
 * cauxo_slicer: squares the crystal swing into clk_out
+* Drawn by layout/slicer.tcl. These are the devices that LVS compares, with no wire loads,
+* because the benches simulate the extraction of the drawn slicer.
 .subckt cauxo_slicer vdd vss xin xout vcm ib en bypass clk_out
 
 * mode decode
@@ -20,14 +22,15 @@ XMt3 tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 XMt4 tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMt5 tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pair on xin and xout
+* pair on xin and xout, each as two fingers of 2/0.2 in A B B A between dummies
 * Near weak inversion at 6 uA a side, for the most gm per current. L = 0.2 um was quieter in
 * .noise than 0.15 um at the same current, and each gate still loads its crystal node with
 * about 10 fF.
 XM1 nxin xin tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2 nxout xout tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* PMOS diodes, one a side
+* PMOS diodes, one a side, and the copies M5 and M6 below, each as two fingers of 0.5/2 in one
+* row M5 M3 M4 M6 M6 M4 M3 M5 between dummies
 * W/L = 0.5 keeps their gm near a seventh of the pair's, and still leaves M1 about 0.18 V of
 * drain at the crossing at ss, -40 C and 1.6 V.
 XM3 nxin nxin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -90,23 +93,4 @@ XSIN xin bypass_on nrb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.2
 XSIP xin bypass_on_n nrb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRb nrb vcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.75
 
-* estimated wire loads
-Cw_en en vss 3f
-Cw_bypass bypass vss 2f
-Cw_en_n en_n vss 3f
-Cw_bypass_on_n bypass_on_n vss 1f
-Cw_bypass_on bypass_on vss 1f
-Cw_nand_mid nand_mid vss 0.5f
-Cw_ib ib vss 5f
-Cw_tail tail vss 5f
-Cw_nxin nxin vss 3f
-Cw_nxout nxout vss 3f
-Cw_nmirror nmirror vss 3f
-Cw_nout nout vss 3f
-Cw_ninv ninv vss 3f
-Cw_clk_out clk_out vss 10f
-Cw_vcm vcm vss 5f
-Cw_nrb nrb vss 2f
-Cw_xin xin vss 10f
-Cw_xout xout vss 10f
 .ends cauxo_slicer

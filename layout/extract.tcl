@@ -1,15 +1,16 @@
-# Capacitance extraction of cauxo_core, from cauxo_core.gds to cauxo_core.pex.spice
-# Parallel fingers and the shorted dummies are merged (M=), as LVS merges them. The full
+# Capacitance extraction of one drawn cell (CELL in the environment), CELL.gds to CELL.pex.spice
+# Parallel fingers and the shorted dummies are merged (M=), as LVS merges them. The core's full
 # finger-by-finger netlist has 221 devices and ran a 120 us stretch of the osc transient
 # 2.4 times slower than this one with 83.
 
+set cell $env(CELL)
 drc off
-gds read cauxo_core.gds
-load cauxo_core
-cellname rename cauxo_core cauxo_core_drawn
+gds read $cell.gds
+load $cell
+cellname rename $cell ${cell}_drawn
 select top cell
-flatten cauxo_core
-load cauxo_core
+flatten $cell
+load $cell
 select top cell
 expand
 
@@ -24,13 +25,13 @@ ext2spice merge aggressive
 extract no resistance
 extract do aliases
 extract all
-ext2spice -o cauxo_core.pex.spice
+ext2spice -o $cell.pex.spice
 
 # mult on merged devices
 # The kit scales a device's mismatch with 1/sqrt(W*L*mult), and ext2spice writes a merged group
 # with M=n and mult left at 1, so every sample would draw the offset of one finger for the whole
 # group. Each merged kit device gets mult=n as well.
-set netlist [open cauxo_core.pex.spice r]
+set netlist [open $cell.pex.spice r]
 set lines [split [read $netlist] "\n"]
 close $netlist
 set merged 0
@@ -43,9 +44,9 @@ foreach line $lines {
     }
     lappend written $line
 }
-set netlist [open cauxo_core.pex.spice w]
+set netlist [open $cell.pex.spice w]
 puts -nonewline $netlist [join $written "\n"]
 close $netlist
-puts "cauxo_core: mult written on $merged merged devices"
-puts "cauxo_core: extracted"
+puts "$cell: mult written on $merged merged devices"
+puts "$cell: extracted"
 quit -noprompt

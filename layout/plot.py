@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Small picture of the drawn core, from the GDS that layout/core.tcl writes."""
+"""Small picture of a drawn cell, from the GDS that make layout writes."""
 
 import argparse
 import os
@@ -15,14 +15,15 @@ def main(argv=None):
     parser.add_argument("--cell", default="cauxo_core")
     parser.add_argument("--out", default="doc/plots/core_layout.png")
     parser.add_argument("--width", type=int, default=800)
+    parser.add_argument("--all-layers", action="store_true", help="keep MIM and met4 in view")
     args = parser.parse_args(argv)
 
     if not os.path.isfile(args.gds):
-        print(f"plot_core: no layout at {args.gds}; run make layout first", file=sys.stderr)
+        print(f"plot: no layout at {args.gds}; run make layout first", file=sys.stderr)
         return 1
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
-        print("plot_core: PDK_ROOT is not set", file=sys.stderr)
+        print("plot: PDK_ROOT is not set", file=sys.stderr)
         return 1
     layer_properties = os.path.join(pdk_root, "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
@@ -34,14 +35,14 @@ def main(argv=None):
     layout = view.cellview(index).layout()
     top = layout.cell(args.cell)
     if top is None:
-        print(f"plot_core: {args.gds} has no cell {args.cell}", file=sys.stderr)
+        print(f"plot: {args.gds} has no cell {args.cell}", file=sys.stderr)
         return 1
     view.select_cell(top.cell_index(), index)
     if os.path.isfile(layer_properties):
         view.load_layer_props(layer_properties)
 
     # devices and the first three metals; MIM and met4 would hide the array
-    hidden = {(71, 20), (71, 16), (89, 44), (70, 20), (70, 16), (72, 20)}
+    hidden = set() if args.all_layers else {(71, 20), (71, 16), (89, 44), (70, 20), (70, 16), (72, 20)}
     for node in view.each_layer():
         if (node.source_layer, node.source_datatype) in hidden:
             node.visible = False
@@ -52,7 +53,7 @@ def main(argv=None):
     view.zoom_box(box.enlarged(db.DVector(box.width() * 0.02, box.height() * 0.02)))
     os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
     view.save_image(args.out, args.width, height)
-    print(f"plot_core: {args.out} ({box.width():.1f} x {box.height():.1f} um)")
+    print(f"plot: {args.out} ({box.width():.1f} x {box.height():.1f} um)")
     return 0
 
 

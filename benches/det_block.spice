@@ -1,0 +1,81 @@
+cauxo detector alone, trip amplitude from an ideal bias current
+
+* supply, bias and references
+Vdd vdd 0 {vdd}
+Vdet_bias vdd ib_src 0
+Idet ib_src ib_det 5u
+Vcm_src vcm_src 0 0.9
+Rcm vcm_src vcm 10k
+Vref_src vref_src 0 1.245
+Rref vref_src vref 10k
+
+* xin drive
+* The source amplitude follows a piecewise-linear envelope whose levels and
+* times are rewritten between the two runs below. The 200 Ohm source and
+* 13.8 pF load stand in for the crystal and the gate node.
+.param f0=16e6
+.param l0=0.40 l1=0.40 l2=0.29
+.param t0=1u t1=1.5u t2=4u t3=26u t4=27u
+Venv env 0 PWL(0 {l0} {t0} {l0} {t1} {l1} {t2} {l1} {t3} {l2} {t4} {l2})
+Bxin xin_src 0 V = v(vcm) + v(env)*sin(2*pi*f0*time)
+Rxin xin_src xin 200
+Cxin xin 0 13.8p
+
+* detector and its load
+Xdet vdd 0 xin vcm vref ib_det vdd 0 above cauxo_det
+Xload above 0 0 vdd vdd load_out sky130_fd_sc_hd__buf_1
+
+* fundamental of xin at the pin
+Bsin fund_sin 0 V = (v(xin)-v(vcm))*sin(2*pi*f0*time)
+Bcos fund_cos 0 V = (v(xin)-v(vcm))*cos(2*pi*f0*time)
+
+.csparam vhalf={vdd/2}
+.csparam period={1/f0}
+.option num_threads=1
+.save v(above) v(env) v(xin) v(vcm) v(xdet.hold) v(fund_sin) v(fund_cos)
+
+.control
+* coarse ramp, 5 mV/us down from 0.40 V
+tran 1n 27u 0 3n
+meas tran t_coarse when v(above)=$&vhalf fall=1 from=4u
+meas tran a_coarse find v(env) at=t_coarse
+let fine_high = a_coarse + 0.06
+let fine_start = a_coarse + 0.024
+let fine_stop = a_coarse + 0.002
+set fine_high = $&fine_high
+set fine_start = $&fine_start
+set fine_stop = $&fine_stop
+destroy all
+
+* fine ramp, 0.37 mV/us through the coarse trip
+* Lag puts the coarse trip 6 to 12 mV low, so the ramp starts 24 mV above
+* it. The start sits 60 mV above the coarse trip for 2 us, so above is high
+* before the ramp, and then 10 us at the ramp's first level. The extracted
+* block, started closer to its trip with 4 us of settling, could fall back
+* low during that start and never rise again.
+alterparam l0 = $fine_high
+alterparam l1 = $fine_start
+alterparam l2 = $fine_stop
+alterparam t0 = 2u
+alterparam t1 = 2.5u
+alterparam t2 = 12.5u
+alterparam t3 = 72.5u
+alterparam t4 = 73u
+reset
+tran 1n 73u 0 3n
+meas tran t_trip when v(above)=$&vhalf fall=1 from=14.5u to=72.5u
+let t_from = t_trip - 2*period
+let t_to = t_trip + 2*period
+meas tran sin_integral integ v(fund_sin) from=$&t_from to=$&t_to
+meas tran cos_integral integ v(fund_cos) from=$&t_from to=$&t_to
+let a_pin = 2*sqrt(sin_integral^2 + cos_integral^2)/(t_to - t_from)
+let t_before = t_trip - 4*period
+meas tran hold_max max v(xdet.hold) from=$&t_before to=$&t_trip
+meas tran hold_min min v(xdet.hold) from=$&t_before to=$&t_trip
+let error_mv = (a_pin - 0.345)*1000
+let hold_ripple_mv = (hold_max - hold_min)*1000
+
+echo "error_mv = $&error_mv"
+echo "hold_ripple_mv = $&hold_ripple_mv"
+.endc
+.end
