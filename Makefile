@@ -82,10 +82,13 @@ weak: build
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run even when the first fails
+# every configuration runs even when one before it fails: the drawn blocks, the whole IP, then
+# the oscillator's specification
+BLOCK_CONFIGS := core bias det slicer load ip
+
 check: build test
 	status=0; \
-	$(SIGNOFF) run signoff/core.toml -j $(JOBS) || status=1; \
+	for name in $(BLOCK_CONFIGS); do $(SIGNOFF) run signoff/$$name.toml -j $(JOBS) || status=1; done; \
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=1; \
 	echo "signoff/pending:"; \
 	cat signoff/pending; \
@@ -99,6 +102,15 @@ model: build
 	$(PYTHON) benches/model_record.py --runs build/model/spec/model_sweep --doc doc/model.rst \
 		--plots doc/plots --merged build/model/fit.json || exit 1; \
 	exit $$status
+
+# the behavioural model's tables, from the envelope model's fit at tt
+MACRO_FIT := build/macro_model/spec/model_sweep/tt/model_fit.json
+
+.PHONY: macro-model
+macro-model: build
+	$(SIGNOFF) sim $(CONFIG) model_sweep --corner tt --samples 0 -j 1 --out build/macro_model
+	$(PYTHON) model/write_fit.py --fit $(MACRO_FIT) \
+		--source "signoff sim $(CONFIG) model_sweep --corner tt"
 
 # the Icarus reset test, which fails on any unknown output, then the flow and its STA
 digital:
