@@ -235,6 +235,7 @@ let rneg_all = -real(zx)
 let rneg_ohm = rneg_all[1]
 print rneg_ohm
 let slicer_gain = abs(v(xip.xslicer.nout)[1] / zx[1])
+set slicer_gain = $&slicer_gain
 
 * phase-noise floor, an estimate from .noise at the operating point after the walk
 * The gate's part is Sv(xin) / A_xin^2. The slicer's part is its own input noise against the slope
@@ -243,18 +244,31 @@ let slicer_gain = abs(v(xip.xslicer.nout)[1] / zx[1])
 * noise that xin - xout itself carries there.
 alter rrf_noise = $rf_ohm
 alter frf_noise gain = 1
+* ngspice numbers every plot from one count, so the retried op above shifts the names of the ac
+* and noise plots. Each figure is read from the plot just made and kept in a variable.
 noise v(xin) Iac lin 3 15.9meg 16.1meg
+setplot previous
+let density = onoise_spectrum[1]
+set xin_noise = $&density
 noise v(xin, xout) Iac lin 3 15.9meg 16.1meg
+setplot previous
+let density = onoise_spectrum[1]
+set network_noise = $&density
 noise v(xip.xslicer.nout) Iac lin 3 15.9meg 16.1meg
-let xin_noise = noise1.onoise_spectrum[1]
-let network_noise = noise3.onoise_spectrum[1]
-let nout_noise = noise5.onoise_spectrum[1]
-let slicer_density = nout_noise * nout_noise / (ac1.slicer_gain * ac1.slicer_gain) - network_noise * network_noise
+setplot previous
+let density = onoise_spectrum[1]
+set nout_noise = $&density
+let xin_noise = $xin_noise
+let network_noise = $network_noise
+let nout_noise = $nout_noise
+let slicer_density = nout_noise * nout_noise / ($slicer_gain * $slicer_gain) - network_noise * network_noise
 let swing = tran1.amplitude_end + tran1.amplitude_xout_end
 let pn_xin = xin_noise * xin_noise / (tran1.amplitude_end * tran1.amplitude_end)
 let pn_slicer = slicer_density / (swing * swing)
 let pn_xin_dbc = 10 * log10(pn_xin)
 let pn_slicer_dbc = 10 * log10(pn_slicer)
 let pn_floor_dbc = 10 * log10(pn_xin + pn_slicer)
-print pn_xin_dbc pn_slicer_dbc pn_floor_dbc
+echo "pn_xin_dbc = $&pn_xin_dbc"
+echo "pn_slicer_dbc = $&pn_slicer_dbc"
+echo "pn_floor_dbc = $&pn_floor_dbc"
 .endc

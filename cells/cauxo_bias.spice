@@ -17,12 +17,15 @@ XLRP refon refon_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XLRN refon refon_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input diode, 10 uA from the bench
-* The NMOS units are drawn in one row, MN0a MN1a MN1b MN0b between dummies, and the PMOS units
-* in another, MP1a MP0a MP2 MP3 MP0b MP1b between dummies.
-* two 2/2 um units: long L for output resistance, about 0.15 V of overdrive
+* The NMOS units are drawn in one row, MN0a MN1a MN0b between dummies, and the PMOS units
+* in another, MP1a MP2 MP0a MP3 MP1b between dummies.
+* two 2/4 um units: long L for output resistance
+* At L = 2 um the mirrors' drain voltages put every output 2.7% high at tt, because the sink's
+* drain sits at pgate and each output at its load, and the slicer then drew more than its 25 uA.
+* At L = 4 um the error is about 0.5%.
 * It stays on in power-down, so the integrator's current still flows to vss.
-XMN0a ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN0b ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN0a ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN0b ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate switch of the sink
 * We switch the sink's gate, not its drain. A drain switch sat in saturation under the body
@@ -34,14 +37,13 @@ XSGN ibias en sinkgate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.2
 XSGP ibias en_n sinkgate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSGD sinkgate en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* sink into the PMOS diode, 10 uA
-XMN1a pgate sinkgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN1b pgate sinkgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sink into the PMOS diode, one unit, 5 uA
+* Half the input current is enough to set pgate, and it saves 5 uA of the supply.
+XMN1a pgate sinkgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PMOS diode, two 5 uA units
+* PMOS diode, one 5 uA unit of 4/4 um
 * lvt keeps VSG near 0.93 V at ss and -40 C, which leaves the outputs 0.8 V of headroom at 1.6 V
-XMP0a pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP0b pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP0a pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * diode pull-up in power-down
 * Standard VT and L = 0.5 um keep every pull in this cell below 5 pA off at ff and 85 C.
@@ -57,14 +59,14 @@ XTGP pgate refon_n refgate vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as
 XPU1 refgate refon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * core reference, 10 uA
-XMP1a iref refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP1b iref refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP1a iref refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP1b iref refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * detector, 5 uA
-XMP2 idet refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2 idet refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * slicer, 5 uA, on in bypass too
-XMP3 islc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP3 islc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output pull-downs
 * Each output drives a mirror gate in its load, which is held at vss while the output is cut.

@@ -30,7 +30,7 @@ XM1 nxin xin tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 ad=1.16 as=1.16 pd=8
 XM2 nxout xout tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS diodes, one a side, and the copies M5 and M6 below, each as two fingers of 0.5/2 in one
-* row M5 M3 M4 M6 M6 M4 M3 M5 between dummies
+* row M4 M3 M6 M5 M5 M6 M3 M4 between dummies, with the two nout drains side by side in the middle
 * W/L = 0.5 keeps their gm near a seventh of the pair's, and still leaves M1 about 0.18 V of
 * drain at the crossing at ss, -40 C and 1.6 V.
 XM3 nxin nxin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -48,10 +48,12 @@ XM8 nout nmirror vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1
 * delay match on nxin
 * The pair switches fully, so each mirror gate swings through its whole overdrive at every edge.
 * The xout side passes two such gates (nxout, nmirror) and the xin side one, which made nout
-* fall 0.7 ns later than it rose (51.2% duty). Two PMOS gate capacitors of the size of M7 and M8
-* give nxin the same charge to move, which brought the duty to 50.1 to 50.6%.
-XMc1 vdd nxin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMc2 vdd nxin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* fall 0.7 ns later than it rose (51.2% duty). Two PMOS gate capacitors on nxin give it charge to
+* move as well. Drawn, the xout side's wiring delays that edge further, and a square on xin in
+* bypass came out at 55.1% at ff_hot with capacitors of the size of M7 and M8, so each is twice
+* as wide (54.4% there, 50.1% in normal mode at tt, on the extraction).
+XMc1 vdd nxin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMc2 vdd nxin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * inverter chain to full swing
 * The output PMOS is hvt, because it holds clk_out low in power-down and a standard device

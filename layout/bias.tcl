@@ -12,14 +12,13 @@ namespace eval rows {
         {rail R0 vss}
         {channel C0 {ibias pgate}}
         {row N1 n up {} {
-            {dummy_1 n 2 2 vss vss vss}
-            {MN0a n 2 2 ibias ibias vss}
-            {MN1a n 2 2 pgate sinkgate vss}
-            {MN1b n 2 2 vss sinkgate pgate}
-            {MN0b n 2 2 vss ibias ibias}
-            {dummy_2 n 2 2 vss vss vss}
+            {dummy_1 n 2 4 vss vss vss}
+            {MN0a n 2 4 ibias ibias vss}
+            {MN1a n 2 4 pgate sinkgate vss}
+            {MN0b n 2 4 vss ibias ibias}
+            {dummy_2 n 2 4 vss vss vss}
         }}
-        {channel C1 {ibias sinkgate en {bypass refon} {bypass_n refon_n} en_n}}
+        {channel C1 {ibias sinkgate en bypass refon bypass_n refon_n en_n}}
         {row N2 n down {} {
             {LEN n 0.42 0.15 en_n en vss}
             {LBN n 0.42 0.15 bypass_n bypass vss}
@@ -33,11 +32,11 @@ namespace eval rows {
             {PD2 n 0.42 0.5 idet refon_n vss}
             {PD3 n 0.42 0.5 islc en_n vss}
         }}
-        {channel C2 {{en_n bypass_n nand_mid refon sinkgate pgate iref islc} {refon_n ibias refgate idet}}}
+        {channel C2 {en_n bypass_n nand_mid refon sinkgate pgate iref islc refon_n ibias refgate idet}}
         {rail R1 vss}
         {channel CW {}}
         {rail R2 vdd}
-        {channel C3 {{en_n refon_n pgate} {bypass_n refon ibias refgate} sinkgate}}
+        {channel C3 {en_n refon_n pgate bypass_n refon ibias refgate sinkgate}}
         {row P1 p up {} {
             {LEP p 0.42 0.15 en_n en vdd}
             {LBP p 0.42 0.15 bypass_n bypass vdd}
@@ -49,16 +48,15 @@ namespace eval rows {
             {TGP p 0.42 0.5 pgate refon_n refgate}
             {PU1 p 0.42 0.5 refgate refon vdd}
         }}
-        {channel C4 {{bypass refon_n} en bypass_n refon en_n refgate pgate}}
+        {channel C4 {bypass refon_n en bypass_n refon en_n refgate pgate}}
         {row P2 p down {} {
-            {dummy_3 pl 4 2 vdd vdd vdd}
-            {MP1a pl 4 2 iref refgate vdd}
-            {MP0a pl 4 2 pgate pgate vdd}
-            {MP2 pl 4 2 idet refgate vdd}
-            {MP3 pl 4 2 vdd pgate islc}
-            {MP0b pl 4 2 vdd pgate pgate}
-            {MP1b pl 4 2 vdd refgate iref}
-            {dummy_4 pl 4 2 vdd vdd vdd}
+            {dummy_3 pl 4 4 vdd vdd vdd}
+            {MP1a pl 4 4 iref refgate vdd}
+            {MP2 pl 4 4 idet refgate vdd}
+            {MP0a pl 4 4 pgate pgate vdd}
+            {MP3 pl 4 4 vdd pgate islc}
+            {MP1b pl 4 4 vdd refgate iref}
+            {dummy_4 pl 4 4 vdd vdd vdd}
         }}
         {channel C5 {pgate iref idet islc}}
         {rail R3 vdd}

@@ -13,6 +13,7 @@ namespace eval cauxo {
     variable ports {vdd vss xin xout vcm vref ibias d0 d1 d2 d3 d4 fine en bypass above clk_out}
     variable vias {}
     variable pins {}
+    variable sizes {}
     variable origin {}
 
     variable width 240.08
@@ -20,7 +21,7 @@ namespace eval cauxo {
     variable detector_x 14.0
     variable core_x 111.0
     variable stack_x 172.0
-    variable slicer_y 41.5
+    variable stack_gap 3.0
     variable load_x 3.0
     variable load_y 150.1
 
@@ -30,8 +31,7 @@ namespace eval cauxo {
     variable stack_track_x 171.2
     variable core_vdd_x 159.3
     variable core_vcm_x 160.2
-    variable bias_output_x 196.7
-    variable slicer_right_x 203.6
+    variable output_offset 0.76
 
     # bottom channel, met3, and the two supply rails above it
     variable bottom_tracks {bypass 1.5 en 2.4 vcm 3.3 islc 4.2 iref 5.1 idet 6.0}
@@ -95,14 +95,16 @@ proc cauxo::paint_vias {} {
     }
 }
 
-# Ports of every block in its own um, from its labels
+# Ports of every block in its own um, from its labels, and each block's size
 proc cauxo::read_pins {} {
     variable blocks
     variable pins
+    variable sizes
     foreach cell $blocks {
         gds read $cell.gds
         load $cell
         select top cell
+        dict set sizes $cell [lmap value [box values] {expr {$value / 200.0}}]
         set index [port first]
         while {$index >= 0} {
             set name [port $index name]
@@ -211,7 +213,8 @@ proc cauxo::draw {} {
     variable detector_x
     variable core_x
     variable stack_x
-    variable slicer_y
+    variable stack_gap
+    variable sizes
     variable load_x
     variable load_y
     variable pitch
@@ -219,8 +222,7 @@ proc cauxo::draw {} {
     variable stack_track_x
     variable core_vdd_x
     variable core_vcm_x
-    variable bias_output_x
-    variable slicer_right_x
+    variable output_offset
     variable bottom_tracks
     variable vdd_rail
     variable vss_rail
@@ -237,6 +239,13 @@ proc cauxo::draw {} {
     read_pins
     cellname create cauxo
     load cauxo
+
+    # The slicer sits above the bias cell, and channel C starts at the wider of the two.
+    lassign [dict get $sizes cauxo_bias] x1 y1 x2 y2
+    set slicer_y [snap [expr {$row_y + $y2 + $stack_gap}]]
+    set bias_output_x [snap [expr {$stack_x + $x2 + $output_offset}]]
+    lassign [dict get $sizes cauxo_slicer] x1 y1 x2 y2
+    set slicer_right_x [snap [expr {max($stack_x + $x2 + 1.26, $bias_output_x + 3 * $pitch)}]]
 
     # blocks
     place xdet cauxo_det $detector_x $row_y

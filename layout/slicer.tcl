@@ -9,7 +9,7 @@ namespace eval rows {
     # the gate and the right strip. A device with all three on the row's supply is a dummy.
     # "gap" adds space, and the devices named in a row's anchor are centred in the cell.
     # The output stage sits around C4 with M5 in the middle of the mirror row, so that nout and
-    # ninv stay short. Rb has a row of its own, kept off the bottom tap by the empty channel CS
+    # ninv stay short, and M6 next to it, so that nmirror does too. Rb has a row of its own, kept off the bottom tap by the empty channel CS
     # (poly.9), and the empty track in C2 keeps the vcm pin clear of the top's xout route.
     variable stack {
         {rail R0 vss}
@@ -65,14 +65,14 @@ namespace eval rows {
         {channel C4 {en_n {nmirror ninv} nxin nout nxout}}
         {row P1 p down {} {
             {dummy_7 pl 0.5 2 vdd vdd vdd}
-            {M6a pl 0.5 2 vdd nxout nmirror}
             {M4a pl 0.5 2 vdd nxout nxout}
             {M3a pl 0.5 2 vdd nxin nxin}
+            {M6a pl 0.5 2 vdd nxout nmirror}
             {M5a pl 0.5 2 vdd nxin nout}
             {M5b pl 0.5 2 nout nxin vdd}
+            {M6b pl 0.5 2 nmirror nxout vdd}
             {M3b pl 0.5 2 nxin nxin vdd}
             {M4b pl 0.5 2 nxout nxout vdd}
-            {M6b pl 0.5 2 nmirror nxout vdd}
             {dummy_8 pl 0.5 2 vdd vdd vdd}
         }}
         {channel C5 {nout nxout nmirror nxin}}
@@ -85,8 +85,8 @@ namespace eval rows {
             {LBP p 0.42 0.15 bypass_on bypass_on_n vdd}
             {XSIP pl 1 0.35 nrb bypass_on_n xin}
             {PUxin p 0.42 0.5 nxin en vdd}
-            {Mc1 pl 0.42 3 vdd nxin vdd}
-            {Mc2 pl 0.42 3 vdd nxin vdd}
+            {Mc1 pl 0.84 3 vdd nxin vdd}
+            {Mc2 pl 0.84 3 vdd nxin vdd}
             {Mp5 p 0.84 0.15 vdd nout ninv}
             {Mp6 ph 2 0.15 vdd ninv clk_out}
             {PUxout p 0.42 0.5 vdd en nxout}

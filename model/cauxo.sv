@@ -8,9 +8,11 @@
 `timescale 1ns / 1ps
 
 /* verilator lint_off UNUSEDSIGNAL */
+// The defaults are the full-Q crystal of the datasheet (Rm 80 Ohm, Cm 7 fF at 16 MHz) and its
+// thermal motion at the gate. START_V only sets how long the start takes.
 module cauxo #(
     parameter real RM_OHM = 80.0,
-    parameter real CM_F = 7e-15,
+    parameter real LM_H = 14.13e-3,
     parameter real FREQUENCY_HZ = 16e6,
     parameter real START_V = 0.27e-6,
     parameter real SLICER_MIN_V = 0.05,
@@ -38,8 +40,6 @@ module cauxo #(
 
 `include "cauxo_fit.svh"
 
-    localparam real PI = 3.141592653589793;
-    localparam real LM_H = 1.0 / ((2.0 * PI * FREQUENCY_HZ) ** 2 * CM_F);
     localparam real HALF_PERIOD_NS = 0.5e9 / FREQUENCY_HZ;
 
     // the detector's hysteresis, in gate amplitude

@@ -50,6 +50,6 @@ done
 # The macro's failures count with the bench's
 bench_failures=$(sed -n -E 's/^failures = ([0-9]+)$/\1/p' bench.log)
 macro_failures=$(sed -n -E 's/^failures = ([0-9]+)$/\1/p' macro.log)
-grep -E "^macro_(code|fine|amplitude_mv|clock_start_ms) = " macro.log
+grep -E "^macro_[a-z_]+ = " macro.log
 echo "failures = $((bench_failures + macro_failures))"
 grep -E "^reset_unknowns = [0-9]+$" reset.log
