@@ -329,7 +329,7 @@ def check_fit(fit: CornerFit, where: str):
     if not 0 < fit.trip < fit.vdd:
         raise FitError(f"{where}: trip amplitude {fit.trip!r} V is out of range")
     coupling(fit.c1, fit.c2)
-    wanted = {(0, code) for code in range(1, 32)} | {(1, code) for code in range(1, CODE_FIRST_FINE + 1)}
+    wanted = {(fine, code) for fine in (0, 1) for code in range(1, CODE_FULL + 1)}
     missing = sorted(wanted - set(fit.codes))
     if missing:
         shown = ", ".join(f"{'fine' if fine else 'coarse'} {code}" for fine, code in missing[:4])

@@ -106,9 +106,13 @@ def trip_amplitude(corner: Corner) -> tuple[float, Path]:
 # Core, load and node capacitances
 
 def fit_codes() -> list[tuple[int, int]]:
-    """(fine, code) for every code the search can hold: coarse 31 to 1, fine 28 to 1."""
+    """(fine, code) for every code the search can hold: coarse 31 to 1, fine 31 to 1.
+
+    A walk enters the fine range at fine 28, and the monitor's step after it or a warm up-walk
+    goes on to fine 29 to 31.
+    """
     return ([(0, code) for code in range(model.CODE_FULL, 0, -1)]
-            + [(1, code) for code in range(model.CODE_FIRST_FINE, 0, -1)])
+            + [(1, code) for code in range(model.CODE_FULL, 0, -1)])
 
 
 def _code_lines(fine: int, code: int) -> list[str]:

@@ -11,28 +11,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from cauxo import model  # noqa: E402
 
-# Fine codes past the fit's last one lie between fine 28 (70 uA) and coarse 8 (80 uA) in tail
-# current, so their rows are interpolated between those two in current.
-UPPER_FINE = range(model.CODE_FIRST_FINE + 1, 32)
-TAIL_FINE_LAST = model.CODE_FIRST_FINE * model.UNIT_FINE
-TAIL_COARSE_FIRST = model.CODE_FIRST_COARSE * model.UNIT_COARSE
-
 
 def rows(fit: model.CornerFit) -> list[tuple[float, float, np.ndarray]]:
-    """(K - Rloss / gm, gm, I1 on the grid) for index fine * 32 + code."""
-    zero = (0.0, 0.0, np.zeros(len(fit.amplitudes)))
+    """(K - Rloss / gm, gm, I1 on the grid) for index fine * 32 + code; code 0 has no tail."""
     table = []
     for fine in (0, 1):
         for code in range(32):
             if code == 0:
-                table.append(zero)
-            elif fine and code in UPPER_FINE:
-                low, high = fit.entry(model.CODE_FIRST_FINE, 1), fit.entry(model.CODE_FIRST_COARSE, 0)
-                share = (code * model.UNIT_FINE - TAIL_FINE_LAST) / (TAIL_COARSE_FIRST - TAIL_FINE_LAST)
-                coupling = ((1 - share) * fit.coupling_at(low.code, 1)
-                            + share * fit.coupling_at(high.code, 0))
-                table.append((coupling, (1 - share) * low.gm + share * high.gm,
-                              (1 - share) * low.i1 + share * high.i1))
+                table.append((0.0, 0.0, np.zeros(len(fit.amplitudes))))
             else:
                 entry = fit.entry(code, fine)
                 table.append((fit.coupling_at(code, fine), entry.gm, entry.i1))

@@ -37,14 +37,14 @@ def test_tables_follow_the_fit(tmp_path):
     assert f"localparam real TRIP_V = {fit.trip:g};" in text
 
 
-def test_upper_fine_codes_lie_between_fine_28_and_coarse_8():
+def test_every_fine_code_comes_from_the_fit():
     fit = tanh_fit()
     rows = write_fit.rows(fit)
-    low, high = fit.entry(28, 1), fit.entry(8, 0)
-    for code, share in ((29, 0.25), (30, 0.5), (31, 0.75)):
-        _, gm, i1 = rows[32 + code]
-        assert gm == pytest.approx((1 - share) * low.gm + share * high.gm)
-        assert np.allclose(i1, (1 - share) * low.i1 + share * high.i1)
+    for code in (1, 28, 29, 31):
+        coupling, gm, i1 = rows[32 + code]
+        assert coupling == pytest.approx(fit.coupling_at(code, 1))
+        assert gm == fit.entry(code, 1).gm
+        assert np.array_equal(i1, fit.entry(code, 1).i1)
 
 
 def test_missing_code_in_the_fit_fails():
