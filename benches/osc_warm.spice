@@ -1,4 +1,4 @@
 * cauxo osc with a warm start from the code that the cold walk finds at tt
 .include osc.spice
 
-.param warm=1 start_code=10 start_fine=0
+.param warm=1 start_code=11 start_fine=0
