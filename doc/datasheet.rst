@@ -192,13 +192,15 @@ Electrical characteristics
 --------------------------
 
 Every row of the specification is listed as signed off: the locked rows of
-signoff/cauxo.limits.toml and signoff/core.limits.toml, and the project's own rows in
-signoff/cauxo.toml. Min and max are taken over every corner, supply, temperature and sample that
-the row runs at, and typical is tt. Every figure comes from one clean-clone CI run (``.ci/run`` on
-commit abef8b1, which ran ``signoff run signoff/core.toml`` and ``signoff run signoff/cauxo.toml``,
-both ending SIGNOFF PASS). "Extracted" means that the core was simulated from its Magic extraction
-and every other block from its schematic. "Model" figures come from the envelope model fitted from
-block runs at the same corner, and "flow" figures from the routed search and OpenSTA.
+signoff/cauxo.limits.toml and signoff/core.limits.toml, the project's own rows in
+signoff/cauxo.toml, and the whole macro's rows of signoff/ip.toml. Min and max are taken over every
+corner, supply, temperature and sample that the row runs at, and typical is tt. Every figure comes
+from one clean-clone CI run (``.ci/run`` on commit a67f5f1, which ran ``signoff run`` on
+signoff/core.toml, bias, det, slicer, load, ip and cauxo, each ending SIGNOFF PASS). "Extracted,
+all blocks" means that every block was simulated from its own Magic extraction under the top level
+of cells/cauxo.spice, and "whole macro" that the top cell was extracted as one. "Model" figures
+come from the envelope model fitted from block runs at the same corner, and "flow" figures from
+the routed search and OpenSTA.
 
 .. list-table::
    :header-rows: 1
@@ -214,124 +216,124 @@ block runs at the same corner, and "flow" figures from the routed search and Ope
      - Netlist
    * - rneg_full
      - −Re Z at 16 MHz, code 31; 3 corners at 1.6 and 1.98 V, −40 and 85 C
-     - 496.1
+     - 484.1
      -
-     - 767.2
+     - 780.5
      - Ω
      - ≥ 400
-     - extracted
+     - extracted, all blocks
    * - rneg_cal
      - −Re Z at the found code, 1.6 V, 3 corners
-     - 241.4
-     - 273.3
-     - 300.0
+     - 254.7
+     - 285.8
+     - 312.7
      - Ω
      - ≥ 160
-     - extracted
+     - extracted, all blocks
    * - rneg_cal_mc
      - as rneg_cal, 10 samples at tt
-     - 267.5
+     - 270.7
      -
-     - 282.0
+     - 288.0
      - Ω
      - ≥ 160
-     - extracted
+     - extracted, all blocks
    * - amplitude
-     - gate peak after calibration, 3 corners at their own supply and at 1.6 V
-     - 359.6
-     - 364.6
-     - 396.0
+     - gate peak after calibration, 3 corners
+     - 377.1
+     - 382.8
+     - 388.2
      - mV
      - 300 to 450
-     - extracted
+     - extracted, all blocks
    * - amplitude_mc
      - as amplitude, 10 samples at tt, 1.6 V
-     - 366.4
+     - 371.3
      -
-     - 387.1
+     - 394.4
      - mV
      - 300 to 450
-     - extracted
+     - extracted, all blocks
    * - amplitude_low_esr (own)
-     - as amplitude with a 20 Ω crystal, ff_hot (fine code 9)
-     - 377.2
+     - as amplitude with a 20 Ω crystal, ff_hot (fine code 10)
+     - 392.4
      -
-     - 377.2
+     - 392.4
      - mV
      - 300 to 450
-     - extracted
+     - extracted, all blocks
    * - duty
      - clk_out duty cycle, 3 corners
-     - 50.06
-     - 50.31
-     - 50.81
+     - 49.77
+     - 49.77
+     - 50.66
      - %
      - 45 to 55
-     - extracted
+     - extracted, all blocks
    * - duty_mc (own)
      - slicer alone at the calibrated swing, 30 samples at ff_hot
-     - 49.09
+     - 49.04
      -
-     - 50.93
+     - 50.91
      - %
      - 45 to 55
-     - schematic
+     - extracted, all blocks
    * - supply
      - IP current after calibration, tt
      -
-     - 156.7
+     - 158.45
      -
      - µA
      - ≤ 500
-     - extracted
+     - extracted, all blocks
    * - supply_target (own)
      - as supply, the budget of the modes
      -
-     - 156.7
+     - 158.45
      -
      - µA
      - ≤ 160
-     - extracted
+     - extracted, all blocks
    * - slicer_current (own)
      - slicer with its 5 µA bias input, at the calibrated swing, tt
      -
-     - 24.8
+     - 24.88
      -
      - µA
      - ≤ 25
-     - schematic
+     - extracted, all blocks
    * - function_typ
      - clk_out frequency after calibration, tt
      -
-     - 15.964
+     - 15.955
      -
      - MHz
      - 15.84 to 16.16
-     - extracted
+     - extracted, all blocks
    * - function
      - as function_typ, 3 corners
-     - 15.906
-     - 15.964
-     - 16.028
+     - 15.897
+     - 15.955
+     - 16.021
      - MHz
      - 15.84 to 16.16
-     - extracted
+     - extracted, all blocks
    * - startup
      - supply ramp to 300 mV of gate amplitude, Q = 100 crystal
      - 11.8
-     - 18.4
-     - 27.9
+     - 18.5
+     - 27.6
      - µs
      - ≤ 100
-     - extracted
+     - extracted, all blocks
    * - stability
      - envelope variation after calibration, peak to peak
-     - 0.029
-     - 0.029
-     - 0.070
+     - 0.015
+     - 0.080
+     - 0.080
      - %
      - ≤ 5
-     - extracted
+     - extracted, all blocks
    * - warm_dwells (own)
      - dwells from the jump at the first ``above`` to ``done``, warm start from code 10, tt
      -
@@ -339,23 +341,23 @@ block runs at the same corner, and "flow" figures from the routed search and Ope
      -
      - dwells
      - ≤ 3
-     - extracted
+     - extracted, all blocks
    * - warm_amplitude (own)
      - gate peak after the warm start, tt
      -
-     - 364.6
+     - 382.9
      -
      - mV
      - 300 to 450
-     - extracted
+     - extracted, all blocks
    * - standby_current (own)
      - macro's vdd current with en low, 3 corners
-     - 0.012
+     - 0.011
      - 0.023
-     - 0.593
+     - 0.586
      - µA
      - ≤ 1
-     - extracted
+     - extracted, all blocks
    * - standby_outputs (own)
      - clk_out and ``above`` left high with en low, 3 corners
      - 0
@@ -363,71 +365,71 @@ block runs at the same corner, and "flow" figures from the routed search and Ope
      - 0
      -
      - 0
-     - extracted
+     - extracted, all blocks
    * - bypass_duty (own)
      - clk_out duty in bypass, square and AC-coupled sine on xin, 3 corners
-     - 49.66
-     - 50.45 to 50.99
-     - 52.09
+     - 49.37
+     - 50.32 to 52.78
+     - 54.34
      - %
      - 45 to 55
-     - extracted
+     - extracted, all blocks
    * - bypass_current (own)
      - macro's vdd current in bypass, square and sine, tt
-     - 35.3
+     - 29.6
      -
-     - 36.9
+     - 31.4
      - µA
      - ≤ 40
-     - extracted
+     - extracted, all blocks
    * - bypass_settle (own)
      - entry to bypass from power-down until the duty holds, sine through 100 pF, Rf at −40 C, ss_cold
      -
-     - 43.3
+     - 44.7
      -
      - µs
      - ≤ 64
-     - extracted
+     - extracted, all blocks
    * - drive_calibrated (reported)
      - crystal drive level after calibration, Rm 80 Ω, 3 corners
-     - 22.4
-     - 22.4
-     - 26.2
+     - 21.7
+     - 25.5
+     - 29.9
      - µW
      - none
-     - extracted
+     - extracted, all blocks
    * - drive_full (reported)
      - crystal drive level at code 31 before the first step, 3 corners
-     - 68.7
-     - 75.7
-     - 79.6
+     - 68.1
+     - 74.6
+     - 78.2
      - µW
      - none
-     - extracted
+     - extracted, all blocks
    * - pn_floor (stretch)
      - phase-noise floor of the clock, an estimate from ``.noise`` (see below)
-     - −151.6
-     - −149.9
-     - −149.1
+     - −152.0
+     - −150.2
+     - −148.6
      - dBc/Hz
      - ≤ −140
-     - extracted
+     - extracted, all blocks
    * - det_error (reported)
      - detector trip minus (vref − vcm), untrimmed, 3 corners
-     - −4.42
-     - −1.05
-     - +1.24
+     - −3.58
+     - −0.13
+     - +2.28
      - mV
      - none
-     - schematic
+     - extracted, all blocks
    * - cmp_offset (reported)
      - spread of the trip as 3σ about the mean, 16 samples at tt
-     - −9.6
+     - −8.1
      -
-     - +6.1
+     - +8.3
      - mV
      - none
-     - schematic
+     - extracted, all blocks
    * - det_chatter (own)
      - ``above`` edges within one 8 µs dwell, 5 mV either side of the trip, 3 corners
      - 0
@@ -435,7 +437,7 @@ block runs at the same corner, and "flow" figures from the routed search and Ope
      - 0
      - edges
      - 0
-     - schematic
+     - extracted, all blocks
    * - logic_bench
      - failures of the self-checking search bench
      -
@@ -454,25 +456,25 @@ block runs at the same corner, and "flow" figures from the routed search and Ope
      - RTL
    * - model_amplitude
      - model amplitude against the transistors, Q = 100 crystal, 3 corners
-     - 0.44
-     - 0.44
-     - 6.17
+     - 5.34
+     - 8.65
+     - 8.65
      - %
      - ≤ 10
      - model
    * - model_startup (stretch)
      - model start-up to 90% of final amplitude, full-Q crystal (Rm 80 Ω, Cm 7 fF), 3 corners
-     - 0.721
-     - 0.792
-     - 0.894
+     - 0.741
+     - 0.813
+     - 0.908
      - ms
      - ≤ 2
      - model
    * - model_window (own)
      - model amplitude after calibration, full-Q crystal, Rm 20 to 80 Ω, dwell 4096 at 1 MHz, 3 corners
-     - 342.0
+     - 339.8
      -
-     - 380.3
+     - 382.9
      - mV
      - 300 to 450
      - model
@@ -541,13 +543,29 @@ block runs at the same corner, and "flow" figures from the routed search and Ope
      - none
      - flow
    * - rneg_full (core)
-     - as rneg_full, signoff/core.toml
-     - 496.1
+     - as rneg_full, the core alone, signoff/core.toml
+     - 494.9
      -
-     - 767.2
+     - 759.8
      - Ω
      - ≥ 400
-     - extracted
+     - extracted core
+   * - rneg_ip (own)
+     - as rneg_full, every block present, signoff/ip.toml
+     - 482.2
+     -
+     - 778.6
+     - Ω
+     - ≥ 400
+     - whole macro
+   * - area (stretch)
+     - area of the macro, 240.08 × 215.30 µm
+     -
+     - 51,689
+     -
+     - µm²
+     - none
+     - layout
    * - area (stretch)
      - area of the drawn core, 47.5 × 133.4 µm
      -
@@ -557,9 +575,10 @@ block runs at the same corner, and "flow" figures from the routed search and Ope
      - none
      - layout
 
-signoff prints "schematic" as the netlist of every row of signoff/cauxo.toml, while its notes list
-only the blocks other than the core as simulated from their SPICE netlists. The core was simulated
-from its extraction in every bench, so the table says extracted.
+signoff prints "schematic" as the netlist of every row of signoff/cauxo.toml, because the top level
+is the schematic, and its notes name only the benches' two standard cells as simulated from their
+SPICE netlists. Every block was simulated from its extraction in every bench of that
+configuration, so the table says extracted, all blocks.
 
 Phase-noise floor
 -----------------
@@ -572,7 +591,7 @@ is noiseless in ngspice). The slicer's part is the slicer's own input-referred n
 against the slope of xin − xout at the crossing, 2π·f·(A_xin + A_xout), in the same form. The osc
 bench prints both parts as pn_xin_dbc and pn_slicer_dbc beside pn_floor_dbc.
 
-The osc runs of the CI run named above, at each corner's own supply, extracted, gave:
+The osc runs of the CI run named above, at each corner's own supply, every block extracted, gave:
 
 .. list-table::
    :header-rows: 1
@@ -585,23 +604,23 @@ The osc runs of the CI run named above, at each corner's own supply, extracted, 
      - Slicer's part
      - pn_floor
    * - tt, 1.8 V
-     - 10
-     - 0.741 V
-     - −170.9 dBc/Hz
-     - −149.9 dBc/Hz
-     - −149.9 dBc/Hz
+     - 11
+     - 0.786 V
+     - −171.4 dBc/Hz
+     - −150.2 dBc/Hz
+     - −150.2 dBc/Hz
    * - ss_cold, 1.6 V
-     - 13
-     - 0.753 V
-     - −172.8 dBc/Hz
-     - −151.7 dBc/Hz
-     - −151.6 dBc/Hz
+     - 14
+     - 0.799 V
+     - −173.4 dBc/Hz
+     - −152.1 dBc/Hz
+     - −152.0 dBc/Hz
    * - ff_hot, 1.98 V
      - 9
-     - 0.804 V
-     - −169.5 dBc/Hz
-     - −149.2 dBc/Hz
-     - −149.1 dBc/Hz
+     - 0.773 V
+     - −169.6 dBc/Hz
+     - −148.6 dBc/Hz
+     - −148.6 dBc/Hz
 
 The slicer sets the floor, about 21 dB above the gate's part. At 16 MHz its own input noise, from
 a short ``.noise`` deck of the slicer alone (a hand run, not part of CI), is 24.1, 19.6 and
@@ -652,10 +671,11 @@ start earlier, as the walk below shows. With ``weak_crystal`` high the clock mus
 
 Before ``done``, clk_out already runs at the crystal's frequency. The search never stops the
 amplifier, and each step changes the tail by one code, so the amplitude moves by a few percent at a
-time and the slicer keeps squaring it. In the tt run named below, clk_out ran steadily from 18.0 µs
+time and the slicer keeps squaring it. In the tt run named below, clk_out ran steadily from 18.1 µs
 after the supply ramp began (en and rst_n rise at 2 µs), its duty stayed inside 45 to 55% from
-24.0 µs on, and ``done`` rose at 205.5 µs, when the code stepped back up to 10 after 22 steps
-down.
+21.1 µs on, and ``done`` rose at 206.5 µs, when the code stepped back up to 10 after 22 steps
+down. The monitor's first sample, one dwell later, stepped it to 11, because code 10 sits inside
+the detector's hysteresis (see "Monitor" under "Modes").
 
 .. list-table::
    :header-rows: 1
@@ -665,14 +685,14 @@ down.
      - Frequency
      - Duty
    * - mean of each step while the code went from 30 down to 9
-     - 15.959 to 15.968 MHz
-     - 48.4 to 52.3%
-   * - every whole cycle from 24.0 µs until ``done``
-     - periods of 58.3 to 64.5 ns while the code steps
-     - 45.3 to 53.9%
+     - 15.952 to 15.956 MHz
+     - 47.7 to 50.4%
+   * - every whole cycle from 21.1 µs until ``done``
+     - periods of 59.6 to 64.0 ns while the code steps
+     - 45.0 to 52.5%
    * - after ``done`` (the osc bench's figures)
-     - 15.964 MHz
-     - 50.3%
+     - 15.955 MHz
+     - 49.8%
 
 No code step dropped or added a pulse. The spread of single cycles is mostly the 2 ns time step of
 the transient: in a hand run of the same bench with the previous slicer (``signoff sim
@@ -715,7 +735,7 @@ Power-down
   to vss through the input diode, not from vdd. Every node that drives a gate in the slicer and in
   the detector's decision stage is pulled to a rail, so no inverter sits at mid-supply, and clk_out
   and ``above`` are held low. The macro's standby current, the row standby_current, was
-  0.023, 0.012 and 0.593 µA at tt, ss_cold and ff_hot, taken from a transient 5 to 10 µs after the supply ramp
+  0.023, 0.011 and 0.586 µA at tt, ss_cold and ff_hot, taken from a transient 5 to 10 µs after the supply ramp
   with en low. At ff_hot almost all of it is the off current of the core's lvt mirror still
   charging xout, and it keeps falling after the window. The search's own standby power is its
   leakage, 3401.8 nW at ff_100C_1v95 from OpenSTA on the routed netlist (about 1.7 µA at
@@ -746,23 +766,23 @@ Bypass
        - ff_hot
        - Limit
      * - bypass_duty, square through 50 Ω (%)
-       - 51.0
-       - 49.7
-       - 52.1
+       - 52.8
+       - 51.4
+       - 54.3
        - 45 to 55
      * - bypass_duty, 0.2 V sine through 50 Ω and 100 pF (%)
-       - 50.5
-       - 50.8
-       - 49.7
+       - 50.3
+       - 50.9
+       - 49.4
        - 45 to 55
      * - bypass_current, square and sine (µA)
-       - 35.3 and 36.9
+       - 29.6 and 31.4
        -
        -
        - ≤ 40
      * - bypass_settle, from power-down with the sine, Rf at −40 C (µs)
        -
-       - 43.3
+       - 43.8
        -
        - ≤ 64
 
@@ -774,8 +794,11 @@ Warm start
   first sample after the jump is low, the crystal needs more current than before: the code steps
   up one a dwell, from fine 31 on into coarse 8, and the first high sample sets ``done``. A start
   code that a cold walk can never end on (coarse below 8, fine 0, fine above 29) starts a cold
-  walk. The warm osc run at tt, started from code 10, ended in 3 dwells at code
-  10 with 364.6 mV (rows warm_dwells and warm_amplitude).
+  walk. Store the code as it is when ``done`` rises. The warm osc run at tt, started from code 10,
+  the code at ``done`` of the cold run, raised ``done`` after 3 dwells at code 10, and the
+  monitor's first sample stepped it to 11 as in the cold run, 382.9 mV (rows warm_dwells and
+  warm_amplitude). Started from 11, the code after that step, the same run took 4 dwells
+  (the CI run of commit 753615f), because the walk passes 10 with ``above`` still high.
 
 Monitor
   After ``done`` the search samples ``above`` at the end of every dwell. A walk ends on a low
@@ -812,50 +835,169 @@ Monitor
 Crystal selection
 -----------------
 
-The negative resistance at code 31 falls with the crystal's C0. The table gives −Re Z of core and
-load at 16 MHz at code 31 against C0 at the worst point of rneg_full (ss, high R and MIM, 85 C,
-1.6 V) and at tt (1.8 V, 27 C), on the extracted core, and the largest Rm that keeps a margin of
-five at the worst point. It comes from ``make crystal``, which sweeps the rneg bench's ``c0_pf``
-(run by hand on commit abef8b1, the commit of the CI run).
+The negative resistance at code 31 falls with the crystal's C0. The table gives −Re Z at 16 MHz
+at code 31 against C0 at the worst point of rneg_full (ss, high R and MIM, 85 C, 1.6 V) and at tt
+(1.8 V, 27 C), with every block extracted, and the largest Rm that keeps a margin of five at the
+worst point. It comes from ``make crystal``, which sweeps the rneg bench's ``c0_pf`` (run by hand
+on commit 753615f, whose circuits are those of the CI run's commit a67f5f1).
 
 ====== ============================ ===================== =====================
 C0     -Re Z, worst point (Ohm)      -Re Z, tt (Ohm)       Largest Rm (Ohm)
 ====== ============================ ===================== =====================
-1 pF   784.0                        1069.7                157
-2 pF   618.0                        811.1                 124
-3 pF   496.1                        628.5                 99
-4 pF   405.2                        497.7                 81
-5 pF   336.1                        402.0                 67
-6 pF   282.7                        330.5                 57
-7 pF   240.7                        275.9                 48
+1 pF   761.0                        1028.3                152
+2 pF   601.4                        783.2                 120
+3 pF   484.1                        609.5                 97
+4 pF   396.2                        484.5                 79
+5 pF   329.4                        392.6                 66
+6 pF   277.5                        323.7                 56
+7 pF   236.7                        270.9                 47
 ====== ============================ ===================== =====================
 
 The drive level of the crystal is Rm times the mean square of its motional current. At a given
 swing that current is set by the load network, not by Cm, so the Q = 100 bench gives the drive
 of a full-Q crystal of the same Rm. The osc runs at the three corners of the CI run named under
-"Electrical characteristics" gave 22.4 to 26.2 µW after
-calibration and 68.7 to 79.6 µW at code 31 over the last microsecond before the walk's first
+"Electrical characteristics" gave 21.7 to 29.9 µW after
+calibration and 68.3 to 78.2 µW at code 31 over the last microsecond before the walk's first
 step, where the drive is highest, with Rm = 80 Ω. A crystal's maximum drive level must exceed the
 second figure, because every calibration starts at code 31.
+
+Macro and views
+---------------
+
+The macro is 240.08 × 215.30 µm (51,689 µm²), every block drawn in Magic from the kit's device
+generators with straight tracks (layout/). The load's 16 MIM units run along the top, C1 and C2
+interleaved in two rows with Rf between them. Below them sit, from the left, the detector, the
+core, and the bias cell under the slicer, each with a wiring channel beside it. The supply rails
+and the tracks between blocks run in a channel along the bottom edge. xin comes down the left
+edge on met4 to the detector and along a channel under the load to the core and the slicer, and
+xout comes down the right edge to the slicer and along the same channel to the core. The digital
+lines stay in the channels, at least 4 µm from xin and with the vss strap of the load between.
+The MIMs of the core and the detector cover their own devices. An integrator should keep other
+wiring off met4 and met5 above the macro's MIMs and off the crystal pins' edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 16 44
+
+   * - Block
+     - Size (µm)
+     - Area (µm²)
+     - Drawn as
+   * - cauxo_load
+     - 234.08 × 65.20
+     - 15,262
+     - 16 MIM units of 27.4 µm, C1 and C2 alternating; Rf as four segments with a dummy at each end
+   * - cauxo_det
+     - 93.45 × 106.09
+     - 9,914
+     - pair interdigitated with dummies, unit NMOS and PMOS arrays on one centroid, nine MIM pieces over them
+   * - cauxo_core
+     - 47.50 × 133.41
+     - 6,337
+     - pair and mirror ABBA with dummies, 8 × 8 DAC array, vcm MIM on top
+   * - cauxo_slicer
+     - 30.34 × 31.50
+     - 967
+     - pair ABBA by fingers, PMOS mirrors in one mirrored row, all with dummies
+   * - cauxo_bias
+     - 35.06 × 33.64
+     - 1,192
+     - NMOS and PMOS units in one row each between dummies
+
+Pins, as the LEF gives them (µm from the macro's lower left corner):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 14 60
+
+   * - Pin
+     - Layer
+     - Edge
+     - Place
+   * - xin
+     - met4
+     - left
+     - y 53.4 to 185.3, 2 µm wide
+   * - xout
+     - met4
+     - right
+     - y 64.4 to 182.1, 2 µm wide
+   * - bypass, en, vref, above, vcm
+     - met2
+     - bottom
+     - x 6.9, 7.8, 8.7, 9.6 and 10.5, 0.4 µm wide
+   * - vdd, vss
+     - met2
+     - bottom
+     - x 20 to 22 and 24 to 26
+   * - fine, d0 to d4
+     - met2
+     - bottom
+     - x 127.245, 131.645, 136.045, 140.445, 144.845 and 149.245, 0.34 µm wide
+   * - ibias
+     - met2
+     - bottom
+     - x 170.3, 0.4 µm wide
+   * - clk_out
+     - met2
+     - bottom
+     - x 211.55, 0.4 µm wide
+
+An integrator takes these views:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - View
+     - Where
+   * - GDS and LEF of the macro
+     - build/gds/cauxo.gds and cauxo.lef, written by ``make layout``. The LEF is an abstract with
+       the pins above and the rest of the macro as obstruction
+   * - Extracted netlist
+     - build/gds/cauxo.pex.spice, the whole macro flat with wiring capacitance, in the port
+       order of cells/cauxo.spice; each block's own beside it
+   * - Schematic
+     - cells/cauxo.spice and the five block files
+   * - Behavioural model
+     - model/cauxo.sv, for the system's simulation (below)
+   * - Search
+     - rtl/cauxo_search.sv, and the gate netlist that ``make digital`` writes through the stock
+       flow
+
+The behavioural model follows the gate amplitude with the envelope model's equation, from the tt
+fit of the block runs (model/cauxo_fit.svh, written by ``make macro-model``). It starts from the
+crystal's thermal motion when en rises, raises ``above`` past the detector's trip with its
+hysteresis, and runs ``clk_out`` at 16 MHz once the amplitude passes 50 mV. In power-down both
+outputs are low, and in bypass ``clk_out`` follows a logic clock on xin. Its parameters are the
+crystal's Rm and Lm (80 Ω and 14.13 mH by default, the full-Q crystal), and it holds for
+C0 = 3 pF. It is not for
+synthesis, and it has no corner, mismatch or supply dependence.
 
 Curves
 ------
 
 .. figure:: plots/osc_tt.png
 
-   Start-up and calibration at tt on transistors (extracted core, Q = 100 crystal, dwell 8 at
-   1 MHz): the gate voltage with its envelope, and the code of the search. Drawn by
+   Start-up and calibration at tt on transistors (every block extracted, Q = 100 crystal, dwell 8
+   at 1 MHz): the gate voltage with its envelope, and the code of the search. Drawn by
    benches/osc_plot.py from the tt osc run of the CI run named under "Electrical
    characteristics". ``make plots`` draws it again from a fresh run.
 
 .. figure:: plots/rneg_code.png
 
-   −Re Z of core and load at 16 MHz against code, coarse and fine, at tt, ss_cold and ff_hot, all
-   at 1.6 V, extracted core. Made by the runs of ``make rneg-curve``, which sweeps
-   the rneg bench's ``code`` and ``fine`` parameters through ``signoff sim --at`` at each corner's
-   temperature and draws the plot with benches/rneg_plot.py. Two points (ff_hot code 20 and
-   ss_cold code 25, circled) first settled at a false operating point and were solved again with a
-   1 GΩ shunt, as the bench does.
+   −Re Z at 16 MHz against code, coarse and fine, at tt, ss_cold and ff_hot, all at 1.6 V, every
+   block extracted. Made by the runs of ``make rneg-curve`` (by hand, on commit a67f5f1), which
+   sweeps the rneg bench's ``code`` and ``fine`` parameters through ``signoff sim --at`` at each
+   corner's temperature and draws the plot with benches/rneg_plot.py. One point (ss_cold code 28,
+   circled) first settled at a false operating point and was solved again with a 1 GΩ shunt, as
+   the bench does.
+
+.. figure:: plots/cauxo_layout.png
+
+   The whole macro, 240.08 × 215.30 µm (``make macro-plot``): the load's MIM bank along the top
+   with Rf between its rows, the detector on the left, the core in the middle, and the slicer
+   above the bias cell on the right, with the bottom channel and the pins along the lower edge.
 
 .. figure:: plots/core_layout.png
 

@@ -332,7 +332,7 @@ Review of the modes
 -------------------
 
 The plan's sections on the modes and the drawn IP were read against the landed project before the
-modes were built. MD3 goes with the drawing of the detector.
+modes were built. MD3 was mended with the drawing of the detector.
 
 .. list-table::
    :header-rows: 1
@@ -366,6 +366,16 @@ modes were built. MD3 goes with the drawing of the detector.
      - logic bench cases "crystal stops after done" (``done`` falls exactly 1024 clocks after the
        restart, weak_crystal 16384 after it) and "found code inside the hysteresis";
        rneg_cal_mc and amplitude_mc
+   * - MD3
+     - Once the detector is drawn, a planted fault that patches its schematic alone no longer
+       reaches the benches, and its 55 µm and 52 µm MIMs exceed the generator's 30 µm side.
+     - breaks CI
+     - Both planted circuit faults patch both views of their block and rebuild the layout
+       (``build = "make layout"``). The detector's coupling and hold capacitors are drawn, and
+       written, as four pieces of 27.5 µm and four of 26 µm.
+     - LVS of signoff/det.toml (85 devices match); the fault det_input_device_wide, which widens
+       M1 in cells/cauxo_det.spice and layout/det.tcl, caught by model_window in
+       signoff/cauxo.toml, in the CI run named in the README
    * - MD4
      - In bypass the core's reference unit would sink iref at code 0, and in standby the search's
        flops, clocked in reset, draw power that no analog bench sees.

@@ -182,3 +182,92 @@ Monitor restarting at the found code
   inside the hysteresis" failed four checks on the previous search and passes on the new one. The
   osc bench runs one dwell longer after ``done`` and measures from 18 µs after it, so that the
   extra step has settled.
+
+Open top plates and crossings in the drawn load and detector
+  The first extraction of the load had eight floating top plates and Rf open at both ends, and
+  the detector's LVS found extra nets at its MIMs. Three Magic habits caused it. Paint over a via
+  replaces the via, so vias painted before the metal above them were lost. A via3 drawn under
+  0.32 µm gets no cut. And via2 and via3 both live on Magic's met3 plane, so a via3 stacked on a
+  via2 removed it. Every script now paints metal first and vias last, draws via3 at 0.32 µm, and
+  puts a via2 and its via3 apart on a met3 pad.
+
+Load capacitors 14.24 pF at ss_cold
+  Magic counted the met4 that lands on a MIM's top plate as coupling to the unit's own bottom
+  plate, about 66 fF a unit at the generator's full contact coverage, and C1 and C2 came out
+  above the 13.8 pF bar. In silicon the top plate screens that field. The load's units now use
+  the generator's contact strip (``ccov`` 5), and the met4 stubs land on the strip. The bar is
+  met with 0.06 pF to spare at ss_cold (13.737 pF), so a change of the load's wiring must be
+  followed by its bench.
+
+Open gates in the slicer's first extraction
+  With its gate contact on one side only, the kit's transistor generator puts its origin 0.155 µm
+  (NMOS) or 0.18 µm (PMOS) from the gate's centre, so every gate track missed its contact. The
+  slicer and bias scripts now move each device by that offset. The slicer's Rb also had an open
+  end, because its head centre is off the 5 nm grid and its via came out too small for a cut. Via
+  centres are now snapped first.
+
+Latch-up spacing in the detector
+  The 20 µm PMOS fingers sat more than 15 µm from an n-tap (LU.3), and the pair, cascode and MC
+  row more than 15 µm from a p-tap (LU.2). Tap strips now run between the PMOS rows and at the
+  pair's centre. The planted fault's 60 µm fingers broke LU.2 again in its copy, so the pair's
+  taps are as tall as its fingers.
+
+False operating point with RL in segments
+  Drawn as 18 resistor segments in series, RL gave the poly model a false operating point at
+  ss_cold, with its inner nodes near −939 V and hold at −0.63 V. RB and RL are now the
+  generator's snake resistors, one device each as in the schematic. The snake's extracted length
+  does not follow the segment length smoothly (7.15, 7.205 and 7.22 µm gave 59.31, 60.45 and
+  59.87 µm), so the segment lengths were chosen for an extracted length within LVS's 1 %.
+
+Top level too close to the blocks' MIMs
+  The first drawing of the top failed Magic's capm.11 and KLayout's capm.2b_a, which keep unrelated
+  met3 1.34 µm from a MIM. The met3 of the core's xin landing sat 0.2 µm from the core's plates,
+  and the vss rail 1.27 µm below a detector MIM at the block's bottom edge. The landing moved out
+  to 1.5 µm from the core, and the row of blocks moved up by 0.5 µm, which in turn brought the
+  core's met4 within 0.3 µm of the crystal channel, so the channel and the load moved up as well.
+
+Slicer over its 25 µA once drawn
+  With every block extracted the slicer took 25.72 µA at tt against 24.28 µA for its schematic
+  without wiring. Two causes added up. Wiring on nout and the first inverter's output slowed
+  their edges, so the output stage and the inverters conducted from both rails for longer
+  (removing those wiring capacitors alone gave 24.81 µA), and the bias cell's islc ran 3.8 %
+  high, which the slicer's tail and output stage scale up. The slicer was redrawn with its output
+  stage grouped around the n-well channel and the two nout drains of M5 side by side, which took
+  nout from 13.6 to 6.8 fF (25.22 µA). The bias cell's mirror units went from L = 2 to 4 µm,
+  because the sink's drain sits at pgate and every output at its load, and at L = 2 µm that
+  difference put the outputs 2.7 % high at tt. They now sit within −1.5 and +1.8 % at the three
+  corners, and the slicer takes 24.88 µA (``signoff sim signoff/cauxo.toml slicer --corner tt``).
+
+Bypass duty past 55 % at ff_hot once drawn
+  The redrawn slicer gave 55.1 % with a square on xin in bypass at ff_hot, against 52.1 % for the
+  schematic. In bypass the falling edge of nout passes nxout, M6 and nmirror, and the rising edge
+  only nxin and M5, and the wiring on nxout and nmirror delayed the falling edge further
+  (removing either's wiring gave 53.6 %). Making M7 and M8 shorter or adding more delay-match
+  capacitors on nxin each cost the slicer 0.2 to 0.4 µA, past its 25 µA. The mirror row was
+  reordered so that M6 sits next to M5 (nmirror 11.6 to 10.9 fF, 54.8 %), and the two
+  delay-match capacitors on nxin were made twice as wide (54.3 % at ff_hot, 24.88 µA at tt).
+  Both rows now hold with little margin, 0.7 % of duty and 0.12 µA.
+
+Found code one step higher at tt with every block extracted
+  The tt osc run calibrated to coarse 11 (390 mV) instead of 10 once the detector and the slicer
+  were extracted. Their wiring on xin and xout took −Re Z at code 10 from 263.1 to 255.2 Ω (an
+  rneg run at tt, swapping one block's extraction for its schematic at a time gave 3.3 Ω for the
+  detector and 4.1 Ω for the slicer), so code 10 settled at 359 mV, inside the detector's
+  hysteresis, and the monitor's first sample stepped up once, as it is meant to. The supply at tt
+  rose to 167.3 µA, past supply_target. The shorter slicer wiring, the more accurate bias cell and
+  one unit less in its inner diode branch, which saves 5 µA, bring it to 158.45 µA at code 11.
+
+Model fit without fine codes 29 to 31
+  The first clean-clone CI run with every block extracted stopped model_window at ss_cold: with a
+  45 Ω crystal the model's search reached fine 29, which the fit did not hold, because the fit took
+  the fine range only down from fine 28, where a walk enters it. Because model_window then failed without the fault too, the planted
+  detector fault could catch nothing. The fit now covers every fine code, 1 to 31, as the search
+  can hold them, and the behavioural model's tables take fine 29 to 31 from it instead of
+  interpolating between fine 28 and coarse 8.
+
+Warm start one dwell late from the code after the monitor's step
+  The second CI run started the warm osc run from coarse 11, the code of the cold tt run after
+  the monitor's step, and warm_dwells came out at 4. The warm walk jumps to 12 and steps down, and
+  at code 10 ``above`` stays high through the hysteresis, so it passes on to 9 before it steps
+  back up. The run now starts from coarse 10, the code at ``done``, and the datasheet tells the
+  integrator to store that code.
