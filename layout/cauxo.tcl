@@ -174,7 +174,6 @@ proc cauxo::side_tracks {items first_x step} {
     foreach row [lsort -real -index 0 $rows] {
         lassign $row y cell name target
         lassign [at $cell $name] x1 y1 x2 y2
-        set half [expr {($y2 - $y1) / 2.0}]
         if {$target in {vdd vss} && $cell ne "cauxo_det"} {
             # supply rail of met1 along the block
             set edge [expr {$step < 0 ? $x1 + 0.4 : $x2 - 0.4}]
@@ -189,6 +188,19 @@ proc cauxo::side_tracks {items first_x step} {
         set x [expr {$x + $step}]
     }
     return $placed
+}
+
+# A crystal pin's landing: met2 from the block's pin to a via2 at via2_x, met3 to a via3 at
+# riser_x, and a met4 riser from there up to top_y
+proc cauxo::riser {pin via2_x riser_x top_y} {
+    lassign $pin x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    rect metal2 [expr {min($x1, $via2_x - 0.22)}] $y1 [expr {max($x2, $via2_x + 0.22)}] $y2
+    rect metal3 [expr {min($riser_x - 0.24, $via2_x - 0.22)}] [expr {$y - 0.22}] \
+        [expr {max($riser_x + 0.24, $via2_x + 0.22)}] [expr {$y + 0.22}]
+    via via2 $via2_x $y
+    via via3 $riser_x $y
+    rect metal4 [expr {$riser_x - 0.5}] [expr {$y - 0.24}] [expr {$riser_x + 0.5}] $top_y
 }
 
 # direction and use of each pin, for the LEF
@@ -292,6 +304,7 @@ proc cauxo::draw {} {
     }
 
     # core stubs on its bottom edge
+    set core_stubs {}
     foreach {name target} {d0 pin d1 pin d2 pin d3 pin d4 pin fine pin vss vss iref iref} {
         lassign [at cauxo_core $name] x1 y1 x2 y2
         set x [expr {($x1 + $x2) / 2.0}]
@@ -302,8 +315,9 @@ proc cauxo::draw {} {
             rect metal2 $x1 [expr {$y - 0.22}] $x2 $y2
             via via2 $x $y
         }
-        dict set left "cauxo_core.$name" $x
+        dict set core_stubs "cauxo_core.$name" $x
     }
+    set drops [dict merge $left $stack $outputs $right $core_stubs]
 
     # bottom channel tracks, each from its leftmost drop to its rightmost
     set ends [dict create]
@@ -315,8 +329,7 @@ proc cauxo::draw {} {
         cauxo_det.en en cauxo_bias.en en cauxo_slicer.en en
         cauxo_det.bypass bypass cauxo_bias.bypass bypass cauxo_slicer.bypass bypass
     } {
-        set x [dict get [dict merge $left $stack $outputs $right] $key]
-        dict lappend ends $target $x
+        dict lappend ends $target [dict get $drops $key]
     }
     dict lappend ends vcm $core_vcm_x
 
@@ -332,17 +345,13 @@ proc cauxo::draw {} {
     }
 
     # supply rails and their pins
-    lassign $vdd_rail y1 y2
-    rect metal3 0.5 $y1 [expr {$width - 0.5}] $y2
-    rect metal2 [expr {$vdd_pin_x - 1.0}] 0 [expr {$vdd_pin_x + 1.0}] $y2
-    foreach offset {-0.6 0 0.6} {
-        via via2 [expr {$vdd_pin_x + $offset}] [expr {($y1 + $y2) / 2.0}]
-    }
-    lassign $vss_rail y1 y2
-    rect metal3 0.5 $y1 [expr {$width - 0.5}] $y2
-    rect metal2 [expr {$vss_pin_x - 1.0}] 0 [expr {$vss_pin_x + 1.0}] $y2
-    foreach offset {-0.6 0 0.6} {
-        via via2 [expr {$vss_pin_x + $offset}] [expr {($y1 + $y2) / 2.0}]
+    foreach {rail pin_x} [list $vdd_rail $vdd_pin_x $vss_rail $vss_pin_x] {
+        lassign $rail y1 y2
+        rect metal3 0.5 $y1 [expr {$width - 0.5}] $y2
+        rect metal2 [expr {$pin_x - 1.0}] 0 [expr {$pin_x + 1.0}] $y2
+        foreach offset {-0.6 0 0.6} {
+            via via2 [expr {$pin_x + $offset}] [expr {($y1 + $y2) / 2.0}]
+        }
     }
 
     # load's bottom plates to the vss rail
@@ -367,23 +376,10 @@ proc cauxo::draw {} {
     rect metal4 $left_x1 $channel_y1 [expr {$xin_slicer_x + 0.5}] $channel_y2
 
     # The met3 of the core's landing keeps 1.34 um from the core's MIM plates.
-    lassign [at cauxo_core xin] x1 y1 x2 y2
-    set y [expr {($y1 + $y2) / 2.0}]
-    set via2_x [expr {$x1 - 1.5}]
-    rect metal2 [expr {$via2_x - 0.22}] $y1 $x2 $y2
-    rect metal3 [expr {$xin_core_x - 0.24}] [expr {$y - 0.22}] [expr {$via2_x + 0.22}] [expr {$y + 0.22}]
-    via via2 $via2_x $y
-    via via3 $xin_core_x $y
-    rect metal4 [expr {$xin_core_x - 0.5}] [expr {$y - 0.24}] [expr {$xin_core_x + 0.5}] $channel_y2
-
-    lassign [at cauxo_slicer xin] x1 y1 x2 y2
-    set y [expr {($y1 + $y2) / 2.0}]
-    set via2_x [expr {$x1 - 0.28}]
-    rect metal2 [expr {$via2_x - 0.22}] $y1 $x2 $y2
-    rect metal3 [expr {$xin_slicer_x - 0.24}] [expr {$y - 0.22}] [expr {$via2_x + 0.22}] [expr {$y + 0.22}]
-    via via2 $via2_x $y
-    via via3 $xin_slicer_x $y
-    rect metal4 [expr {$xin_slicer_x - 0.5}] [expr {$y - 0.24}] [expr {$xin_slicer_x + 0.5}] $channel_y2
+    set pin [at cauxo_core xin]
+    riser $pin [expr {[lindex $pin 0] - 1.5}] $xin_core_x $channel_y2
+    set pin [at cauxo_slicer xin]
+    riser $pin [expr {[lindex $pin 0] - 0.28}] $xin_slicer_x $channel_y2
 
     # xout: load pin, down the right edge to the slicer, and along the crystal channel to the core
     lassign $xout_right right_x1 right_x2
@@ -402,14 +398,8 @@ proc cauxo::draw {} {
     via via3 $via3_x $slicer_out_y
     rect metal4 [expr {$via3_x - 0.24}] [expr {$slicer_out_y - 0.5}] $right_x2 [expr {$slicer_out_y + 0.5}]
 
-    lassign [at cauxo_core xout] x1 y1 x2 y2
-    set y [expr {($y1 + $y2) / 2.0}]
-    set via2_x [expr {$x2 + 2.0}]
-    rect metal2 $x1 $y1 [expr {$via2_x + 0.22}] $y2
-    rect metal3 [expr {$via2_x - 0.22}] [expr {$y - 0.22}] [expr {$xout_core_x + 0.24}] [expr {$y + 0.22}]
-    via via2 $via2_x $y
-    via via3 $xout_core_x $y
-    rect metal4 [expr {$xout_core_x - 0.5}] [expr {$y - 0.24}] [expr {$xout_core_x + 0.5}] $channel_y2
+    set pin [at cauxo_core xout]
+    riser $pin [expr {[lindex $pin 2] + 2.0}] $xout_core_x $channel_y2
 
     paint_vias
 
@@ -424,7 +414,7 @@ proc cauxo::draw {} {
         cauxo_det.vcm vcm cauxo_det.vref vref cauxo_bias.ibias ibias cauxo_det.en en
         cauxo_det.bypass bypass cauxo_det.above above cauxo_slicer.clk_out clk_out
     } {
-        set x [dict get [dict merge $left $stack $outputs $right] $key]
+        set x [dict get $drops $key]
         pin $name metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.5
     }
     foreach name {d0 d1 d2 d3 d4 fine} {
