@@ -864,8 +864,10 @@ second figure, because every calibration starts at code 31.
 Macro and views
 ---------------
 
-The macro is 240.08 × 215.30 µm (51,689 µm²), every block drawn in Magic from the kit's device
-generators with straight tracks (layout/). The load's 16 MIM units run along the top, C1 and C2
+The macro is 240.08 × 215.30 µm (51,689 µm², the area row of signoff/ip.toml in the CI run named
+under "Electrical characteristics"), every block drawn in Magic from the kit's device generators
+with straight tracks (layout/). The block areas below come from the block configurations of the
+same run, and the pin places from its LEF. The load's 16 MIM units run along the top, C1 and C2
 interleaved in two rows with Rf between them. Below them sit, from the left, the detector, the
 core, and the bias cell under the slicer, each with a wiring channel beside it. The supply rails
 and the tracks between blocks run in a channel along the bottom edge. xin comes down the left
