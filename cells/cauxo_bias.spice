@@ -31,7 +31,7 @@ XMN0b ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 * We switch the sink's gate, not its drain. A drain switch sat in saturation under the body
 * effect, took 0.17 V from the sink's drain at tt and lost 0.9% of every output. The gate
 * switch carries no current, so the sink sees the same drain as before. Both halves are lvt,
-* because at ss, -40 C and 1.6 V the gate sits at 0.81 V and standard devices left it 1 us
+* because at ss, -40 C and 1.6 V the gate sits near 0.87 V and standard devices left it 1 us
 * to settle after en rose. The pull-down holds the gate at vss in power-down.
 XSGN ibias en sinkgate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSGP ibias en_n sinkgate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -42,7 +42,8 @@ XSGD sinkgate en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1
 XMN1a pgate sinkgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS diode, one 5 uA unit of 4/4 um
-* lvt keeps VSG near 0.93 V at ss and -40 C, which leaves the outputs 0.8 V of headroom at 1.6 V
+* lvt keeps VSG near 1.04 V at ss, -40 C and 1.6 V (an op of this cell), and the outputs there
+* stay within 1.5% of their currents in the bias bench
 XMP0a pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * diode pull-up in power-down
@@ -52,7 +53,7 @@ XPU0 pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 * gate switch of the core and detector outputs
 * Again the gate is switched, so iref and idet keep their value and lose no headroom. In bypass
 * the pull-up holds their gates at vdd while pgate still feeds the slicer's output. The NMOS is
-* lvt for ss, -40 C, where pgate sits at 0.67 V. The PMOS is standard VT with L = 0.5 um,
+* lvt for ss, -40 C, where pgate sits near 0.56 V. The PMOS is standard VT with L = 0.5 um,
 * because an lvt one leaked 80 nA into pgate in bypass at ff and 85 C and took 1.6% from islc.
 XTGN pgate refon refgate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTGP pgate refon_n refgate vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
