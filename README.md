@@ -338,7 +338,10 @@ macro took about 2 minutes, the specification rows of signoff/cauxo.toml 21.0 mi
 planted faults 3.8 minutes. On a machine of 2 cores the CPU time would take at least 75 minutes,
 inside the 120-minute stop. The CI run of the modes (commit 5f04df8, this
 landing's base) took 46.9 minutes and 156.2 CPU-minutes on 4 cores, and the one of commit
-abef8b1 38.4 minutes and 209.8 CPU-minutes on 8.
+abef8b1 38.4 minutes and 209.8 CPU-minutes on 8. A later clean-clone run of commit 3888997, whose
+top-level script and layout makefile were tidied with the GDS, the LEF and the extractions
+unchanged, also passed every configuration, in 29.5 minutes and 164.6 CPU-minutes on 8 cores,
+and `make tb` passed on a fresh clone of it with an empty HOME in 6.0 minutes.
 
 Twenty-one runs hold a whole-circuit transient: 16 of the osc bench (the three corners, the three
 corners again at 1.6 V, of which ss_cold repeats its own corner, and 10 mismatch samples), one of
