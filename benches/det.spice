@@ -92,19 +92,16 @@ meas tran vcm_cos_integral integ v(vcm_cos) from=$&t_from to=$&t_to
 meas tran window_length integ v(window) from=$&t_from to=$&t_to
 let a_gate = 2*sqrt(xin_sin_integral^2 + xin_cos_integral^2)/window_length
 let vcm_ripple = 2*sqrt(vcm_sin_integral^2 + vcm_cos_integral^2)/window_length
-let pin_sin = xin_sin_integral - vcm_sin_integral
-let pin_cos = xin_cos_integral - vcm_cos_integral
-let a_pin = 2*sqrt(pin_sin^2 + pin_cos^2)/window_length
 let t_before = t_trip - 4*period
 meas tran hold_max max v(xdet.hold) from=$&t_before to=$&t_trip
 meas tran hold_min min v(xdet.hold) from=$&t_before to=$&t_trip
-let error_mv = (a_pin - 0.345)*1000
+let error_mv = (a_gate - 0.345)*1000
 let trip_mv = a_gate*1000
 let vcm_ripple_mv = vcm_ripple*1000
 let hold_ripple_mv = (hold_max - hold_min)*1000
-let gain = a_pin/a_source
-let dwell_high = (a_pin + 0.005)/gain
-let dwell_low = (a_pin - 0.005)/gain
+let gain = a_gate/a_source
+let dwell_high = (a_gate + 0.005)/gain
+let dwell_low = (a_gate - 0.005)/gain
 let dwell_start = dwell_high + 0.03
 set error_mv = $&error_mv
 set trip_mv = $&trip_mv

@@ -25,14 +25,20 @@ Cxin xin 0 13.8p
 Xdet vdd 0 xin vcm vref ib_det vdd 0 above cauxo_det
 Xload above 0 0 vdd vdd load_out sky130_fd_sc_hd__buf_1
 
-* fundamental of xin at the pin
-Bsin fund_sin 0 V = (v(xin)-v(vcm))*sin(2*pi*f0*time)
-Bcos fund_cos 0 V = (v(xin)-v(vcm))*cos(2*pi*f0*time)
+* fundamentals of xin and vcm about vcm's DC level
+* The detector's input network puts a few mV of the drive on vcm. The detector
+* does not see that ripple, so the gate amplitude is taken about the source.
+Bxin_sin xin_sin 0 V = (v(xin)-v(vcm_src))*sin(2*pi*f0*time)
+Bxin_cos xin_cos 0 V = (v(xin)-v(vcm_src))*cos(2*pi*f0*time)
+Bvcm_sin vcm_sin 0 V = (v(vcm)-v(vcm_src))*sin(2*pi*f0*time)
+Bvcm_cos vcm_cos 0 V = (v(vcm)-v(vcm_src))*cos(2*pi*f0*time)
+Bwindow window 0 V = 1
 
 .csparam vhalf={vdd/2}
 .csparam period={1/f0}
 .option num_threads=1
-.save v(above) v(env) v(xin) v(vcm) v(xdet.hold) v(fund_sin) v(fund_cos)
+.save v(above) v(env) v(xin) v(vcm) v(xdet.hold)
+.save v(xin_sin) v(xin_cos) v(vcm_sin) v(vcm_cos) v(window)
 
 .control
 * coarse ramp, 5 mV/us down from 0.40 V
@@ -64,18 +70,29 @@ alterparam t4 = 73u
 reset
 tran 1n 73u 0 3n
 meas tran t_trip when v(above)=$&vhalf fall=1 from=14.5u to=72.5u
+
+* gate amplitude and vcm ripple over four periods about the trip
+* A window outside the run integrates to zero, so the division fails there.
 let t_from = t_trip - 2*period
 let t_to = t_trip + 2*period
-meas tran sin_integral integ v(fund_sin) from=$&t_from to=$&t_to
-meas tran cos_integral integ v(fund_cos) from=$&t_from to=$&t_to
-let a_pin = 2*sqrt(sin_integral^2 + cos_integral^2)/(t_to - t_from)
+meas tran xin_sin_integral integ v(xin_sin) from=$&t_from to=$&t_to
+meas tran xin_cos_integral integ v(xin_cos) from=$&t_from to=$&t_to
+meas tran vcm_sin_integral integ v(vcm_sin) from=$&t_from to=$&t_to
+meas tran vcm_cos_integral integ v(vcm_cos) from=$&t_from to=$&t_to
+meas tran window_length integ v(window) from=$&t_from to=$&t_to
+let a_gate = 2*sqrt(xin_sin_integral^2 + xin_cos_integral^2)/window_length
+let vcm_ripple = 2*sqrt(vcm_sin_integral^2 + vcm_cos_integral^2)/window_length
 let t_before = t_trip - 4*period
 meas tran hold_max max v(xdet.hold) from=$&t_before to=$&t_trip
 meas tran hold_min min v(xdet.hold) from=$&t_before to=$&t_trip
-let error_mv = (a_pin - 0.345)*1000
+let error_mv = (a_gate - 0.345)*1000
+let trip_mv = a_gate*1000
+let vcm_ripple_mv = vcm_ripple*1000
 let hold_ripple_mv = (hold_max - hold_min)*1000
 
 echo "error_mv = $&error_mv"
+echo "trip_mv = $&trip_mv"
+echo "vcm_ripple_mv = $&vcm_ripple_mv"
 echo "hold_ripple_mv = $&hold_ripple_mv"
 .endc
 .end

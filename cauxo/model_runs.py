@@ -95,7 +95,7 @@ def run_ngspice(deck: str, folder: Path, name: str) -> Path:
 # Detector
 
 def trip_amplitude(corner: Corner) -> tuple[float, Path]:
-    """Falling trip of the detector by the det bench's method, in V of xin fundamental."""
+    """Falling trip of the detector by the det bench's method, in V of gate amplitude."""
     log = run_ngspice(compose(TRIP_DECK, corner), corner.folder, "model_det")
     figures = read_figures(log, BlockRunError)
     if "trip_mv" not in figures:

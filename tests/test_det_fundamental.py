@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ["benches/det.spice"]
+BENCHES = ["benches/det.spice", "benches/det_block.spice", "benches/model_det.spice"]
 
 # the bench's measurement, line for line
 SOURCE_LINE = re.compile(r"^(B(xin|vcm)_(sin|cos) |Bwindow )")
