@@ -354,10 +354,10 @@ whatever code that takes. With the loss scaled by G1, the same fits give the tra
 codes at all three corners. The last column of the table above is the model's steady amplitude at
 the transistors' code, which is the direct test of Rneg(A, code).
 
-The model's trip has no hysteresis, so its twin never takes the monitor's extra step after
-``done``, which the search takes when the detector's hysteresis keeps ``above`` low at the found
-code. Where the transistors take it, their code ends one above the model's, as it can at ff_hot,
-and model_amplitude then differs by about one step.
+The model bench takes the model's amplitude at ``done``, and the osc bench takes the transistors'
+after the monitor's first sample, which steps the code up once when ``above`` is low at the found
+code, as it can be inside the detector's hysteresis. Where the transistors take that step, their
+code ends one above the model's and model_amplitude differs by about one step.
 
 The scaling is found, not derived. Both the (gm·C0)² term and the phase of the pair's current
 through its tail and mirror nodes grow with the transconductance, which is why a loss in

@@ -58,9 +58,9 @@ The fitted values at the three corners follow, from the run ``signoff sim signof
 =======  =======  ========  ========  =======  =======  =============  =========
 Corner   vdd (V)  temp (C)  MIM (pF)  C1 (pF)  C2 (pF)  K (1e5 Ohm/S)  trip (mV)
 =======  =======  ========  ========  =======  =======  =============  =========
-tt       1.8      27        12.25     14.17    13.93    2.461          343.1
-ss_cold  1.6      -40       13.74     15.68    15.43    2.130          345.8
-ff_hot   1.98     85        10.84     12.75    12.51    2.851          340.2
+tt       1.8      27        12.25     14.42    13.94    2.430          351.0
+ss_cold  1.6      -40       13.74     15.93    15.45    2.104          353.7
+ff_hot   1.98     85        10.84     12.99    12.52    2.813          349.7
 =======  =======  ========  ========  =======  =======  =============  =========
 
 Rloss falls with the code, about as gm does. Worked by hand at tt, the (gm·C0)² term of the
@@ -73,30 +73,30 @@ the same runs.
 =======  =========  =======  ==========  ===========  ===========  =================
 Corner   Code       gm (mS)  K gm (Ohm)  -Re Z (Ohm)  Rloss (Ohm)  I1 at 0.85 V (uA)
 =======  =========  =======  ==========  ===========  ===========  =================
-tt       coarse 31  3.170    780         628          151.8        407
-tt       coarse 20  2.185    538         463          75.1         266
-tt       coarse 12  1.400    344         307          37.4         163
-tt       coarse 10  1.192    293         263          30.2         137
-tt       coarse 8   0.978    241         217          23.8         110
-tt       fine 28    0.872    215         194          20.9         98
-tt       fine 14    0.471    116         104          12.0         51
-tt       fine 4     0.155    38          31           7.6          16
-ss_cold  coarse 31  3.345    712         587          125.2        368
-ss_cold  coarse 20  2.298    489         426          63.1         239
-ss_cold  coarse 12  1.468    313         280          32.2         145
-ss_cold  coarse 10  1.249    266         240          26.1         121
-ss_cold  coarse 8   1.024    218         197          20.6         97
-ss_cold  fine 28    0.901    192         174          17.9         85
-ss_cold  fine 14    0.485    103         94           9.8          43
-ss_cold  fine 4     0.157    34          28           5.1          13
-ff_hot   coarse 31  2.998    855         665          189.4        437
-ff_hot   coarse 20  2.062    588         496          92.3         288
-ff_hot   coarse 12  1.319    376         331          45.3         178
-ff_hot   coarse 10  1.123    320         284          36.6         150
-ff_hot   coarse 8   0.922    263         234          29.1         121
-ff_hot   fine 28    0.825    235         210          25.7         109
-ff_hot   fine 14    0.448    128         112          15.8         57
-ff_hot   fine 4     0.150    43          31           11.6         18
+tt       coarse 31  3.107    755         610          145.6        397
+tt       coarse 20  2.141    520         446          73.7         260
+tt       coarse 12  1.370    333         295          38.0         159
+tt       coarse 10  1.167    284         252          31.2         134
+tt       coarse 8   0.957    233         208          25.1         108
+tt       fine 28    0.852    207         185          22.2         96
+tt       fine 14    0.460    112         98           13.6         50
+tt       fine 4     0.151    37          28           9.3          15
+ss_cold  coarse 31  3.334    701         577          124.3        367
+ss_cold  coarse 20  2.290    482         418          63.7         238
+ss_cold  coarse 12  1.463    308         274          33.3         144
+ss_cold  coarse 10  1.244    262         235          27.3         120
+ss_cold  coarse 8   1.021    215         193          21.8         97
+ss_cold  fine 28    0.897    189         170          19.1         85
+ss_cold  fine 14    0.483    102         91           11.0         43
+ss_cold  fine 4     0.156    33          27           6.2          13
+ff_hot   coarse 31  2.900    816         647          169.1        421
+ff_hot   coarse 20  1.993    561         479          81.8         277
+ff_hot   coarse 12  1.274    358         319          39.5         171
+ff_hot   coarse 10  1.085    305         273          31.6         144
+ff_hot   coarse 8   0.890    250         226          24.7         117
+ff_hot   fine 28    0.796    224         202          21.6         104
+ff_hot   fine 14    0.432    121         109          12.4         55
+ff_hot   fine 4     0.145    41          32           8.7          18
 =======  =========  =======  ==========  ===========  ===========  =================
 
 Start-up and calibration
@@ -113,9 +113,9 @@ the end of the whole calibration. The specification's stretch row asks for a sta
 =======  ==========  =============  =========  =========  ==============
 Corner   Start (uV)  Start-up (ms)  Done (ms)  Code       Amplitude (mV)
 =======  ==========  =============  =========  =========  ==============
-tt       0.27        0.792          95.0       coarse 10  366.2
-ss_cold  0.22        0.894          82.8       coarse 13  364.1
-ff_hot   0.31        0.721          103.1      coarse 8   371.6
+tt       0.26        0.832          91.0       coarse 11  384.4
+ss_cold  0.22        0.908          82.9       coarse 13  355.9
+ff_hot   0.31        0.741          103.2      coarse 8   357.0
 =======  ==========  =============  =========  =========  ==============
 
 Warm start and monitor
@@ -129,9 +129,9 @@ first ``above`` and ends three dwells later, where the cold walk needs about twe
 =======  ==============  ==============  =========  ==============
 Corner   Cold done (ms)  Warm done (ms)  Warm code  Amplitude (mV)
 =======  ==============  ==============  =========  ==============
-tt       95.01           13.09           coarse 10  366.2
-ss_cold  82.83           13.20           coarse 13  364.1
-ff_hot   103.13          13.02           coarse 8   371.6
+tt       90.95           13.13           coarse 11  384.4
+ss_cold  82.86           13.23           coarse 13  355.9
+ff_hot   103.16          13.04           coarse 8   357.0
 =======  ==============  ==============  =========  ==============
 
 Below, the crystal's Rm rises by half, from 80 to 120 Ω, just as the cold calibration ends. The
@@ -145,9 +145,9 @@ within 1024 search clocks of the restart).
 =======  ==============  ===============  ==============  ===================  =============  ======
 Corner   Code at 80 Ohm  Code at 120 Ohm  Amplitude (mV)  Change to done (ms)  done low (ms)  Window
 =======  ==============  ===============  ==============  ===================  =============  ======
-tt       coarse 10       coarse 15        352.5           28.7                 0.00           yes
-ss_cold  coarse 13       coarse 20        360.3           37.0                 0.00           yes
-ff_hot   coarse 8        coarse 12        356.8           24.6                 0.00           yes
+tt       coarse 11       coarse 16        359.2           28.7                 0.00           yes
+ss_cold  coarse 13       coarse 21        369.5           41.1                 0.00           yes
+ff_hot   coarse 8        coarse 13        369.6           28.7                 0.00           yes
 =======  ==============  ===============  ==============  ===================  =============  ======
 
 Amplitude against crystal Rm
@@ -166,21 +166,21 @@ At tt, from the fit of ``make model`` (its run ``signoff sim signoff/cauxo.toml 
 ========  =========  ==============  ======  =========  ======
 Rm (Ohm)  Code       Amplitude (mV)  Margin  Done (ms)  Window
 ========  =========  ==============  ======  =========  ======
-10        fine 5     385.6           3.86    205.5      yes
-15        fine 7     364.8           3.61    197.3      yes
-20        fine 9     351.9           3.45    189.1      yes
-25        fine 11    342.8           3.33    180.9      yes
-30        fine 14    362.7           3.46    168.7      yes
-35        fine 16    353.2           3.35    160.5      yes
-40        fine 18    345.6           3.26    152.3      yes
-45        fine 21    356.8           3.33    140.0      yes
-50        fine 23    349.7           3.25    131.8      yes
-55        fine 25    343.7           3.18    123.6      yes
-60        fine 28    351.2           3.23    111.4      yes
-65        coarse 8   366.0           3.34    103.2      yes
-70        coarse 9   380.3           3.43    99.1       yes
-75        coarse 9   353.4           3.20    99.1       yes
-80        coarse 10  366.2           3.29    95.0       yes
+10        fine 5     350.9           3.54    205.5      yes
+15        fine 8     391.2           3.83    193.2      yes
+20        fine 10    367.6           3.58    185.1      yes
+25        fine 12    352.4           3.40    176.9      yes
+30        fine 15    367.1           3.49    164.6      yes
+35        fine 17    355.0           3.36    156.4      yes
+40        fine 20    364.4           3.41    144.1      yes
+45        fine 22    354.5           3.31    135.9      yes
+50        fine 25    361.2           3.34    123.7      yes
+55        fine 27    352.9           3.25    115.5      yes
+60        coarse 8   379.8           3.46    103.2      yes
+65        coarse 9   392.6           3.54    99.1       yes
+70        coarse 9   362.9           3.29    99.1       yes
+75        coarse 10  374.6           3.36    95.0       yes
+80        coarse 11  384.4           3.42    91.0       yes
 ========  =========  ==============  ======  =========  ======
 
 At tt the window holds from 10 to 80 Ohm.
@@ -191,21 +191,21 @@ At ss_cold, from the fit of ``make model`` (its run ``signoff sim signoff/cauxo.
 ========  =========  ==============  ======  =========  ======
 Rm (Ohm)  Code       Amplitude (mV)  Margin  Done (ms)  Window
 ========  =========  ==============  ======  =========  ======
-10        fine 6     345.6           4.25    201.5      yes
-15        fine 9     348.2           4.16    189.2      yes
-20        fine 12    348.1           4.06    176.9      yes
-25        fine 15    347.2           3.98    164.6      yes
-30        fine 18    346.1           3.91    152.4      yes
-35        fine 22    361.9           4.01    136.0      yes
-40        fine 25    358.6           3.94    123.7      yes
-45        fine 28    355.7           3.87    111.4      yes
-50        coarse 8   366.6           3.95    103.2      yes
-55        coarse 9   373.6           3.98    99.2       yes
-60        coarse 10  379.2           4.00    95.1       yes
-65        coarse 10  348.6           3.69    95.1       yes
-70        coarse 11  354.8           3.72    91.0       yes
-75        coarse 12  359.9           3.74    86.9       yes
-80        coarse 13  364.1           3.75    82.8       yes
+10        fine 7     389.4           4.71    197.4      yes
+15        fine 10    374.2           4.42    185.1      yes
+20        fine 13    365.3           4.23    172.8      yes
+25        fine 16    359.3           4.10    160.6      yes
+30        fine 19    354.9           3.99    148.3      yes
+35        fine 23    367.9           4.06    131.9      yes
+40        fine 26    362.8           3.97    119.6      yes
+45        coarse 8   399.2           4.29    103.3      yes
+50        coarse 8   357.5           3.86    103.3      yes
+55        coarse 9   364.7           3.89    99.2       yes
+60        coarse 10  370.3           3.91    95.1       yes
+65        coarse 11  374.7           3.92    91.0       yes
+70        coarse 12  378.2           3.92    86.9       yes
+75        coarse 13  380.9           3.92    82.8       yes
+80        coarse 13  355.9           3.67    82.9       yes
 ========  =========  ==============  ======  =========  ======
 
 At ss_cold the window holds from 10 to 80 Ohm.
@@ -216,21 +216,21 @@ At ff_hot, from the fit of ``make model`` (its run ``signoff sim signoff/cauxo.t
 ========  ========  ==============  ======  =========  ======
 Rm (Ohm)  Code      Amplitude (mV)  Margin  Done (ms)  Window
 ========  ========  ==============  ======  =========  ======
-10        fine 4    366.0           3.12    209.5      yes
-15        fine 6    390.6           3.26    201.3      yes
-20        fine 7    342.0           2.87    197.3      yes
-25        fine 9    355.3           2.94    189.1      yes
-30        fine 11   362.2           2.97    180.9      yes
-35        fine 13   365.9           2.98    172.7      yes
-40        fine 14   342.1           2.80    168.6      yes
-45        fine 16   346.1           2.81    160.4      yes
-50        fine 18   348.9           2.82    152.2      yes
-55        fine 20   350.6           2.82    144.1      yes
-60        fine 22   351.8           2.82    135.9      yes
-65        fine 24   352.4           2.81    127.7      yes
-70        fine 26   352.7           2.80    119.5      yes
-75        fine 28   352.7           2.79    111.3      yes
-80        coarse 8  371.6           2.92    103.1      yes
+10        fine 4    377.4           3.21    209.6      yes
+15        fine 6    391.1           3.27    201.4      yes
+20        fine 8    392.0           3.25    193.2      yes
+25        fine 9    349.5           2.90    189.1      yes
+30        fine 11   354.0           2.92    180.9      yes
+35        fine 13   356.1           2.91    172.7      yes
+40        fine 15   356.8           2.90    164.5      yes
+45        fine 17   356.8           2.89    156.4      yes
+50        fine 19   356.3           2.87    148.2      yes
+55        fine 21   355.5           2.85    140.0      yes
+60        fine 23   354.5           2.84    131.8      yes
+65        fine 25   353.4           2.82    123.6      yes
+70        fine 27   352.1           2.80    115.4      yes
+75        coarse 8  382.9           3.01    103.1      yes
+80        coarse 8  357.0           2.82    103.2      yes
 ========  ========  ==============  ======  =========  ======
 
 At ff_hot the window holds from 10 to 80 Ohm.
@@ -248,9 +248,9 @@ the run ``signoff sim signoff/cauxo.toml model --samples 0 --out build/model_com
 =======  ================  =========  ==========  =========  =========  ===============================
 Corner   Transistors (mV)  Code       Model (mV)  Code       Error (%)  Model at transistors' code (mV)
 =======  ================  =========  ==========  =========  =========  ===============================
-tt       364.6             coarse 10  366.2       coarse 10  0.4        366.2
-ss_cold  369.2             coarse 13  364.1       coarse 13  1.4        364.1
-ff_hot   396.0             coarse 9   371.6       coarse 8   6.2        417.5
+tt       382.8             coarse 11  349.7       coarse 10  8.7        384.4
+ss_cold  388.2             coarse 14  355.9       coarse 13  8.3        382.9
+ff_hot   377.1             coarse 9   357.0       coarse 8   5.3        401.0
 =======  ================  =========  ==========  =========  =========  ===============================
 
 Limits of the model
@@ -265,10 +265,10 @@ whatever code that takes. With the loss scaled by G1, the same fits give the tra
 codes at all three corners. The last column of the table above is the model's steady amplitude at
 the transistors' code, which is the direct test of Rneg(A, code).
 
-The model's trip has no hysteresis, so its twin never takes the monitor's extra step after
-``done``, which the search takes when the detector's hysteresis keeps ``above`` low at the found
-code. Where the transistors take it, their code ends one above the model's, as it can at ff_hot,
-and model_amplitude then differs by about one step.
+The model bench takes the model's amplitude at ``done``, and the osc bench takes the transistors'
+after the monitor's first sample, which steps the code up once when ``above`` is low at the found
+code, as it can be inside the detector's hysteresis. Where the transistors take that step, their
+code ends one above the model's and model_amplitude differs by about one step.
 
 The scaling is found, not derived. Both the (gm·C0)² term and the phase of the pair's current
 through its tail and mirror nodes grow with the transconductance, which is why a loss in
