@@ -196,7 +196,11 @@ signoff/cauxo.limits.toml and signoff/core.limits.toml, the project's own rows i
 signoff/cauxo.toml, and the whole macro's rows of signoff/ip.toml. Min and max are taken over every
 corner, supply, temperature and sample that the row runs at, and typical is tt. Every figure comes
 from one clean-clone CI run (``.ci/run`` on commit a67f5f1, which ran ``signoff run`` on
-signoff/core.toml, bias, det, slicer, load, ip and cauxo, each ending SIGNOFF PASS). "Extracted,
+signoff/core.toml, bias, det, slicer, load, ip and cauxo, each ending SIGNOFF PASS), except the
+detector's and the model's rows (det_error to det_vcm_ripple, model_amplitude to model_window).
+Those come from runs of commit 356bc7f on the same circuits, which takes the trip in gate
+amplitude: ``signoff sim signoff/cauxo.toml det -j 8`` and, for the model, ``make model`` and
+``signoff sim signoff/cauxo.toml model --samples 0``. "Extracted,
 all blocks" means that every block was simulated from its own Magic extraction under the top level
 of cells/cauxo.spice, and "whole macro" that the top cell was extracted as one. "Model" figures
 come from the envelope model fitted from block runs at the same corner, and "flow" figures from
@@ -415,18 +419,34 @@ the routed search and OpenSTA.
      - ≤ −140
      - extracted, all blocks
    * - det_error (reported)
-     - detector trip minus (vref − vcm), untrimmed, 3 corners
-     - −3.58
-     - −0.13
-     - +2.28
+     - detector trip in gate amplitude minus (vref − vcm), untrimmed, 3 corners
+     - +5.16
+     - +7.05
+     - +8.31
      - mV
      - none
      - extracted, all blocks
    * - cmp_offset (reported)
-     - spread of the trip as 3σ about the mean, 16 samples at tt
-     - −8.1
+     - spread of the trip as 3σ about the mean (+7.29 mV), 16 samples at tt
+     - −1.0
      -
-     - +8.3
+     - +15.6
+     - mV
+     - none
+     - extracted, all blocks
+   * - det_trip_gate (reported)
+     - falling trip of the detector in gate amplitude, 3 corners
+     - 350.16
+     - 352.05
+     - 353.31
+     - mV
+     - none
+     - extracted, all blocks
+   * - det_vcm_ripple (reported)
+     - 16 MHz ripple on vcm at the trip, through the detector's input network, 3 corners
+     - 6.04
+     - 7.28
+     - 8.80
      - mV
      - none
      - extracted, all blocks
@@ -457,24 +477,24 @@ the routed search and OpenSTA.
    * - model_amplitude
      - model amplitude against the transistors, Q = 100 crystal, 3 corners
      - 5.34
-     - 8.65
-     - 8.65
+     - 8.66
+     - 8.66
      - %
      - ≤ 10
      - model
    * - model_startup (stretch)
      - model start-up to 90% of final amplitude, full-Q crystal (Rm 80 Ω, Cm 7 fF), 3 corners
      - 0.741
-     - 0.813
+     - 0.832
      - 0.908
      - ms
      - ≤ 2
      - model
    * - model_window (own)
      - model amplitude after calibration, full-Q crystal, Rm 20 to 80 Ω, dwell 4096 at 1 MHz, 3 corners
-     - 339.8
+     - 349.5
      -
-     - 382.9
+     - 399.2
      - mV
      - 300 to 450
      - model

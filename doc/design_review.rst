@@ -327,6 +327,12 @@ These are the faults the reading showed and what we did about each.
        minutes each, the warm osc run a third of a cold one). The drawn blocks, whose extraction
        merges units, are the remedy planned next. The CI time is recorded in the README.
      - CI wall and CPU time in the README
+   * - B6
+     - The det benches measure xin − vcm, and vcm carries 6 to 9 mV of the drive, so det_error and
+       the model's trip read 5 to 8 mV low.
+     - misleads two figures
+     - xin about vcm's DC level
+     - tests/test_det_fundamental.py; det_vcm_ripple
 
 Review of the modes
 -------------------

@@ -271,3 +271,17 @@ Warm start one dwell late from the code after the monitor's step
   at code 10 ``above`` stays high through the hysteresis, so it passes on to 9 before it steps
   back up. The run now starts from coarse 10, the code at ``done``, and the datasheet tells the
   integrator to store that code.
+
+Detector trip read against a rippling vcm
+  The det, det_block and model_det benches took the trip as the fundamental of xin − vcm. The
+  detector's input network (CC to its sense node, RB to vcm) puts part of the 16 MHz drive on
+  vcm, which the benches feed through 10 kΩ alone, and that ripple is in phase with xin, so it was
+  subtracted from the gate amplitude. The detector compares the AC-coupled xin with vref and does
+  not see the ripple, and the osc bench measures xin alone. In
+  ``signoff sim signoff/cauxo.toml det --corner tt`` (commit fca44c4, every block extracted)
+  error_mv read −0.13 mV while the same trip in gate amplitude was 352.05 mV, +7.05 mV, with
+  7.28 mV of ripple on vcm. The model's trip, from the same measurement, sat as far below the
+  transistors'. The benches now take xin and vcm about vcm's DC source and print the ripple
+  beside the trip, and a test drives a known sine on xin with ripple on vcm. det_error, det_trip
+  and the model's trip rose by 5 to 9 mV, and with the full-Q crystal the behavioural model now
+  ends at coarse 11, as the transistors do.

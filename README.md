@@ -125,9 +125,14 @@ under the schematic top level.
 Results
 -------
 
-All figures below come from one `.ci/run` on a clean clone of commit a67f5f1 with an empty HOME on
+The figures below come from one `.ci/run` on a clean clone of commit a67f5f1 with an empty HOME on
 8 cores, which ran `signoff run` on signoff/core.toml, bias, det, slicer, load, ip and cauxo, each
-with `-j 8`. Every one ended SIGNOFF PASS, and signoff/pending is empty. Every block is simulated
+with `-j 8`. Every one ended SIGNOFF PASS, and signoff/pending is empty. The detector's and the
+model's rows (det_error, cmp_offset, det_trip_gate, det_vcm_ripple, det_trip and the three model
+rows) come instead from runs of commit 356bc7f, which measures the trip in gate amplitude on the
+same circuits: `signoff sim signoff/cauxo.toml det -j 8` (three corners and 16 samples),
+`signoff run signoff/det.toml` (SIGNOFF PASS), `make model` and
+`signoff sim signoff/cauxo.toml model --samples 0 --out build/model_compare`. Every block is simulated
 from its own Magic extraction under the top level of cells/cauxo.spice (marked extracted, all
 blocks). signoff prints "schematic" as the netlist of the rows of signoff/cauxo.toml because the
 top level is the schematic, and its notes name only sky130_fd_sc_hd__buf_1 and conb_1, the
@@ -162,12 +167,14 @@ their conditions.
 | bypass_settle, from power-down, Rf at −40 C (own row) | ≤ 64 µs | | 44.7 µs | | |
 | drive_calibrated, crystal drive after calibration (reported) | | 25.5 µW | 29.9 µW | 21.7 µW | |
 | drive_full, crystal drive at code 31 (reported) | | 74.6 µW | 68.1 µW | 78.2 µW | |
-| model_amplitude, model against transistors | within 10 % | 8.65 % | 8.32 % | 5.34 % | 8.65 % (tt, see below) |
-| model_startup, full-Q crystal, model (stretch) | ≤ 2 ms | 0.81 ms | 0.91 ms | 0.74 ms | |
-| model_window, Rm 20 to 80 Ω, model (own row) | 300 to 450 mV | | | | 339.8 to 382.9 mV over 3 corners |
+| model_amplitude, model against transistors | within 10 % | 8.66 % | 8.32 % | 5.34 % | 8.66 % (tt, see below) |
+| model_startup, full-Q crystal, model (stretch) | ≤ 2 ms | 0.83 ms | 0.91 ms | 0.74 ms | |
+| model_window, Rm 20 to 80 Ω, model (own row) | 300 to 450 mV | | | | 349.5 to 399.2 mV over 3 corners |
 | pn_floor, estimate from `.noise` with Rf's and the slicer's noise (stretch) | ≤ −140 dBc/Hz | −150.2 | −152.0 | −148.6 | |
-| det_error, trip minus (vref − vcm) | reported | −0.13 mV | +2.28 mV | −3.58 mV | |
-| cmp_offset, 3σ of 16 samples | reported | −8.1 / +8.3 mV | | | |
+| det_error, trip in gate amplitude minus (vref − vcm) | reported | +7.05 mV | +8.31 mV | +5.16 mV | |
+| cmp_offset, mean ± 3σ of 16 samples | reported | −1.0 / +15.6 mV (mean +7.29, 3σ 8.31 mV) | | | |
+| det_trip_gate, falling trip in gate amplitude (reported) | | 352.05 mV | 353.31 mV | 350.16 mV | |
+| det_vcm_ripple, 16 MHz ripple on vcm at the trip (reported) | | 7.28 mV | 6.04 mV | 8.80 mV | |
 | det_chatter, `above` edges near the trip (own row) | 0 | 0 | 0 | 0 | |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | 0, 0 | | | |
 | flow_violations; setup and hold slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate, 16 MHz | 0; ≥ 0 ns | 0; setup 9.411 and 9.812 ns, hold 0.579 and 0.171 ns | | | |
@@ -180,7 +187,7 @@ The drawn blocks have rows of their own, each on its own extraction alone:
 | core: rneg_full, −Re Z at code 31, 12 points | ≥ 400 Ω | | 494.9 Ω (worst, 85 C, 1.6 V) | |
 | bias: iref, idet and islc against 10, 5 and 5 µA, each held at its tt voltage | ±10 % | +0.47, +0.38, +0.42 % | −1.37, −1.48, −1.43 % | +1.83, +1.76, +1.79 % |
 | bias: largest output with en low | ≤ 10 nA | 0.010 nA | 0.003 nA | 1.68 nA |
-| det: det_trip, trip minus (vref − vcm), ideal 5 µA bias | ±20 mV | −0.30 mV | +2.80 mV | −3.83 mV |
+| det: det_trip, trip in gate amplitude minus (vref − vcm), ideal 5 µA bias | ±20 mV | +6.86 mV | +8.84 mV | +4.90 mV |
 | slicer: duty_block, slicer alone, ideal 5 µA bias | 45 to 55 % | 50.04 % | 50.73 % | 49.79 % |
 | load: Rf, DC | 0.7 to 1.8 MΩ | 1.297 MΩ | 1.491 MΩ | 1.102 MΩ |
 | load: C1 and C2 at 16 MHz | 10.2 to 13.8 pF | 12.25, 12.25 pF | 13.74, 13.74 pF | 10.84, 10.84 pF |
@@ -244,10 +251,11 @@ The monitor's first sample after `done` steps the code up once more when `above`
 a walk ends on a low reading and the detector's 4.5 mV of hysteresis can keep `above` low at the
 found code. The first clean-clone CI run of the modes (commit 36c0367) failed two of the ten
 mismatch samples at tt and 1.6 V, where the monitor restarted the walk again and again for that
-reason (doc/failures.rst). The envelope model has no hysteresis, so where the transistors take
-that step it stops one code lower, which is why model_amplitude is 8.65 % at tt, where the
-transistors end at 11 (382.8 mV) and the model at 10 (349.7 mV). At code 11 the model gives
-384.4 mV, 0.4 % from the transistors (the model bench's record, model_compare.json).
+reason (doc/failures.rst). The model bench takes the model's amplitude at `done`, before that
+step, so where the transistors take it the model stops one code lower. That is why
+model_amplitude is 8.66 % at tt, where the transistors end at 11 (382.8 mV) and the model at 10
+(349.7 mV). At code 11 the model gives 384.4 mV, 0.4 % from the transistors (the model bench's
+record, model_compare.json, in the run of commit 356bc7f named under Results).
 
 The envelope model (cauxo/model.py, doc/model.rst) takes every parameter from block runs at the
 corner, now on the extracted blocks. Its fit covers every code that the search can hold, fine 29
@@ -258,15 +266,15 @@ scaled loss it stopped at the transistors' own code at all three corners on the 
 (`signoff sim signoff/cauxo.toml model --samples 0`, before and after the change). Its twin of the
 search follows the warm start and the monitor, and `make model` records a warm calibration of
 about 13 ms against 83 to 103 ms cold at dwell 4096 and 1 MHz, and a crystal whose Rm rises from
-80 to 120 Ω after calibration, which ends back in the window at every corner (doc/model.rst, on
-the schematic blocks, not run again).
+80 to 120 Ω after calibration, which ends back in the window at every corner (doc/model.rst,
+from `make model` on the extracted blocks of commit 356bc7f).
 
 The behavioural model of the macro (model/cauxo.sv) steps the same envelope equation in
 SystemVerilog with the tt fit's tables, which `make macro-model` writes from the extracted blocks
-(model/cauxo_fit.svh). In the logic bench the search calibrates it with the osc bench's crystal at
-dwell 8 and ends at coarse 11 (384.3 mV), the code of the tt osc run, which the bench checks, and
-with the full-Q crystal at dwell 4096 at coarse 10 (347.7 mV), where clk_out starts 0.65 ms after
-`en`.
+(model/cauxo_fit.svh). In the logic bench (`signoff sim signoff/cauxo.toml logic` on commit
+9f20d30) the search calibrates it with the osc bench's crystal at dwell 8 and ends at coarse 11
+(384.3 mV), the code of the tt osc run, which the bench checks, and with the full-Q crystal at
+dwell 4096 at coarse 11 (382.2 mV), where clk_out starts 0.65 ms after `en`.
 
 The search goes through the stock OpenROAD flow on sky130_fd_sc_hd (flow/run.sh): 283 cells after
 synthesis (2547 µm²), with one sky130_fd_sc_hd__dlclkp_1 that gates the search clock with `en`,
@@ -285,8 +293,8 @@ run, not in CI), so that crossing may now pass 55 % with the drawn slicer. It wa
 
 Records outside CI: `make crystal` and `make rneg-curve`, run by hand on the circuits of commit
 a67f5f1 with every block extracted, give the datasheet's crystal-selection table and
-doc/plots/rneg_code.png. `make macro-model` wrote model/cauxo_fit.svh from the same blocks. `make model` wrote
-doc/model.rst and its plots. With the crystal taken out (`make weak`, tt, schematic core, before
+doc/plots/rneg_code.png. On commit 356bc7f, with the same blocks, `make macro-model` wrote
+model/cauxo_fit.svh and `make model` wrote doc/model.rst and its plots. With the crystal taken out (`make weak`, tt, schematic core, before
 the modes) the search raised `weak` at 16.39 ms, 16384 search clocks after reset, with the code at
 31 and `done` low; it was not run again. `make mc` (30 samples at tt and 1.6 V) was last run on the
 schematic before the drawn core, where it gave a calibrated amplitude of 346.0 to 379.0 mV and a
