@@ -403,7 +403,8 @@ the routed search and OpenSTA.
      - none
      - extracted, all blocks
    * - drive_full (reported)
-     - crystal drive level at code 31 before the first step, 3 corners
+     - crystal drive level at code 31 before the first step, 3 corners only; higher at 1.98 V
+       with tt or ss transistors
      - 68.1
      - 74.6
      - 78.2
@@ -876,10 +877,13 @@ C0     -Re Z, worst point (Ohm)      -Re Z, tt (Ohm)       Largest Rm (Ohm)
 The drive level of the crystal is Rm times the mean square of its motional current. At a given
 swing that current is set by the load network, not by Cm, so the Q = 100 bench gives the drive
 of a full-Q crystal of the same Rm. The osc runs at the three corners of the CI run named under
-"Electrical characteristics" gave 21.7 to 29.9 µW after
-calibration and 68.3 to 78.2 µW at code 31 over the last microsecond before the walk's first
-step, where the drive is highest, with Rm = 80 Ω. A crystal's maximum drive level must exceed the
-second figure, because every calibration starts at code 31.
+"Electrical characteristics" gave 21.7 to 29.9 µW after calibration and 68.1 to 78.2 µW at
+code 31 over the last microsecond before the walk's first step, with Rm = 80 Ω. These figures hold
+at those corners only. At code 31 the tail is fixed, but the swing, and with it the drive, grows
+with the supply, and of the three corners only ff_hot is at 1.98 V, where fast, hot transistors
+give the least drive. At 1.98 V with typical or slow transistors the drive at code 31 is above
+78.2 µW, a point that no run of the project has measured. Every calibration starts at code 31, so
+a crystal's maximum drive level must exceed the drive at code 31 at 1.98 V.
 
 Macro and views
 ---------------

@@ -333,6 +333,12 @@ These are the faults the reading showed and what we did about each.
      - misleads two figures
      - xin about vcm's DC level
      - tests/test_det_fundamental.py; det_vcm_ripple
+   * - B7
+     - The datasheet bounds the drive at code 31 by three corners, but tt or ss transistors at
+       1.98 V drive more, overdriving a crystal chosen by it.
+     - misleads crystal choice
+     - Figures held to their corners
+     - datasheet, Crystal selection
 
 Review of the modes
 -------------------

@@ -166,7 +166,7 @@ their conditions.
 | bypass_current (own row) | ≤ 40 µA at tt | 29.6, 31.4 µA | | | |
 | bypass_settle, from power-down, Rf at −40 C (own row) | ≤ 64 µs | | 44.7 µs | | |
 | drive_calibrated, crystal drive after calibration (reported) | | 25.5 µW | 29.9 µW | 21.7 µW | |
-| drive_full, crystal drive at code 31 (reported) | | 74.6 µW | 68.1 µW | 78.2 µW | |
+| drive_full, crystal drive at code 31 (reported; three corners only, higher at 1.98 V with tt or ss transistors) | | 74.6 µW | 68.1 µW | 78.2 µW | |
 | model_amplitude, model against transistors | within 10 % | 8.66 % | 8.32 % | 5.34 % | 8.66 % (tt, see below) |
 | model_startup, full-Q crystal, model (stretch) | ≤ 2 ms | 0.83 ms | 0.91 ms | 0.74 ms | |
 | model_window, Rm 20 to 80 Ω, model (own row) | 300 to 450 mV | | | | 349.5 to 399.2 mV over 3 corners |
