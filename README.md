@@ -350,6 +350,14 @@ abef8b1 38.4 minutes and 209.8 CPU-minutes on 8. A later clean-clone run of comm
 top-level script and layout makefile were tidied with the GDS, the LEF and the extractions
 unchanged, also passed every configuration, in 29.5 minutes and 164.6 CPU-minutes on 8 cores,
 and `make tb` passed on a fresh clone of it with an empty HOME in 6.0 minutes.
+The clean-clone run of commit 3602a01, which takes the detector's trip in gate amplitude and
+whose circuits are those of a67f5f1, passed every configuration in 37.6 minutes and 207.3
+CPU-minutes on 8 cores (12310 s user and 125 s system), over the aim of 180. Its osc runs took
+6.4 to 7.2 minutes each against 4.5 to 5.1 in the run of a67f5f1. The osc decks and the circuits
+are the same, so that run's machine was slower. The change itself adds four behavioural sources
+to each detector deck. On 2 cores such a run would take at least 104 minutes, inside the
+120-minute stop with little to spare. It gave the same detector and model figures as the runs
+of commit 356bc7f named under Results.
 
 Twenty-one runs hold a whole-circuit transient: 16 of the osc bench (the three corners, the three
 corners again at 1.6 V, of which ss_cold repeats its own corner, and 10 mismatch samples), one of
