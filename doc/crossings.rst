@@ -104,8 +104,9 @@ Detector
 The det bench's threshold error (trip minus (vref − vcm)) and its count of ``above`` edges in a
 dwell 5 mV either side of the trip. The detector does not see the MIM corner except through its
 own capacitors. The det bench then took the trip as the fundamental of xin − vcm, which reads it
-low by the 16 MHz ripple on vcm (7.28 mV at tt in the det bench on the drawn blocks), and the
-error_mv figures of this record were not run again in gate amplitude.
+low by the 16 MHz ripple on vcm (7.28 mV at tt in ``signoff sim signoff/cauxo.toml det`` on the
+drawn blocks of commit 356bc7f), and the error_mv figures of this record were not run again in
+gate amplitude.
 
 .. list-table:: error_mv, with edges_near_trip in brackets
    :header-rows: 1

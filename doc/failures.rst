@@ -283,5 +283,6 @@ Detector trip read against a rippling vcm
   7.28 mV of ripple on vcm. The model's trip, from the same measurement, sat as far below the
   transistors'. The benches now take xin and vcm about vcm's DC source and print the ripple
   beside the trip, and a test drives a known sine on xin with ripple on vcm. det_error, det_trip
-  and the model's trip rose by 5 to 9 mV, and with the full-Q crystal the behavioural model now
-  ends at coarse 11, as the transistors do.
+  and the model's trip rose by 5 to 9 mV (the runs of commit 356bc7f named in the README), and
+  with the full-Q crystal the behavioural model now ends at coarse 11, as the transistors do
+  (``signoff sim signoff/cauxo.toml logic`` on commit 9f20d30).

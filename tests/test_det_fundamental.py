@@ -93,3 +93,8 @@ def test_a_deck_without_the_measurement_is_refused(tmp_path):
     deck.write_text("\n".join(line for line in text.splitlines() if not line.startswith("Bvcm_cos")))
     with pytest.raises(ValueError, match="4 fundamental sources"):
         measurement(deck)
+
+
+def test_the_three_benches_carry_the_same_measurement():
+    lines = [measurement(ROOT / bench) for bench in BENCHES]
+    assert all(pair == lines[0] for pair in lines[1:])
